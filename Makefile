@@ -1,0 +1,35 @@
+# NEVA-BIAS
+
+CONFIG := signoff/neva_bias.toml
+CORNER ?= tt_3v3_27
+PYTHON ?= python3
+
+.PHONY: all build sizing typical test signoff blocks crossings clean
+
+all: build test
+
+build: sizing
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay_table.py
+
+# start-up and regulation at typical, figures printed and a plot written
+typical:
+	signoff sim $(CONFIG) startup --corner $(CORNER)
+	signoff sim $(CONFIG) reg --corner $(CORNER)
+	$(PYTHON) scripts/plot_typical.py --corner $(CORNER) --out doc/typical.png
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run $(CONFIG)
+
+# designers' block benches at one corner
+BLOCKS := clk_phases clk_driver stage_transfer ladder_open div_step comp_offset div_pd_release macro_no_bias macro_no_vref
+blocks:
+	for bench in $(BLOCKS); do signoff sim signoff/blocks.toml $$bench --corner $(CORNER) || exit 1; done
+
+clean:
+	rm -rf build

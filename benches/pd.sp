@@ -1,0 +1,18 @@
+NEVA-BIAS power-down current
+* VOUT starts where the foot clamp and the load settle it in power-down, so the last 10 us read the settled
+* current and not the discharge of a charged output.
+.param t_release=1 t_enter=2 code=8 t_code=1 code_after=8 ibias_open=0 vref_open=0
+.include $ROOT/cells/neva_core.spice
+.include $ROOT/cells/neva_bias.spice
+.include $ROOT/benches/lib/macro_sources.spice
+.ic v(vout)={vdd*0.54}
+
+.tran 10n 30u
+.save v(vout) v(vdd) i(vsupply) i(vbias_supply)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pd.txt v(vout) v(vdd) i(vsupply) i(vbias_supply)
+.endc
+.end

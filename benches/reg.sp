@@ -1,0 +1,16 @@
+NEVA-BIAS regulation at code 1000
+.param t_release=2u t_enter=1 code=8 t_code=1 code_after=8 ibias_open=0 vref_open=0
+.include $ROOT/cells/neva_core.spice
+.include $ROOT/cells/neva_bias.spice
+.include $ROOT/benches/lib/macro_sources.spice
+
+.options method=gear
+.tran 1n 45u
+.save v(vout) v(vdd) i(vsupply) i(vbias_supply) v(xdut.en)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata reg.txt v(vout) v(vdd) i(vsupply) i(vbias_supply) v(xdut.en)
+.endc
+.end

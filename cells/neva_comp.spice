@@ -1,0 +1,87 @@
+* NEVA-BIAS regulation comparator
+
+.subckt neva_comp VFB VREF IBIAS PD EN VDD VSS
+
+* power-down complement
+XNPDB PDB PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPPDB PDB PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* IBIAS diode behind its power-down switch
+XNIBSW IBIAS PDB NBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, opens the pin in power-down
+XNBIASD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 2 uA at gm/ID 6.6, fingers as wide as the 0.5 uA sink
+XNBIASPARK NBIAS PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PMOS bias from a quarter of IBIAS
+XNPBIAS PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
+XPBIASD PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/ID 9.7, 0.2 V saturation for the tail
+XPBIASPARK PBIAS PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input stage
+XPTAIL TAIL PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ 4 uA, eight fingers of the diode
+XPINFB MIRROR VFB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 48 um2 for 2.5 mV sigma; own well at the tail
+XPINREF FIRST VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XNLOADA MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and strongly inverted, 0.9 mV of offset
+XNLOADB FIRST MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Hysteresis: about 50 nA is steered onto the side that holds the present state, which moves the trip
+* point by 2.5 mV either way.
+XNHYSTA HYST NBIAS HYSTS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two 0.42/15 in series, about 50 nA
+XNHYSTB HYSTS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNHYSTRUN FIRST RUN HYST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNHYSTSTOP MIRROR RUNB HYST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Clamp the first-stage output near its trip point, so a small overdrive moves it back across in a few
+* nanoseconds. The low clamp follows a stack whose lower diode is a load finger at a fraction of its
+* current; the high clamp is a PMOS that opens about 0.25 V above the trip point.
+XPCLAMPREF CLAMPREF PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.15 uA
+XNCLAMPTOP CLAMPREF CLAMPREF CLAMPMID VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCLAMPBOT CLAMPMID CLAMPMID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load finger, sets the low clamp
+XNCLAMPPARK CLAMPREF PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCLAMPLOW VDD CLAMPREF FIRST VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches NCLAMPTOP
+XPCLAMPHIGH VSS VSS FIRST FIRST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ own well, below 20 nA at the trip point
+
+* second stage
+XNGAIN RUN FIRST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3 uA at the load's VGS, short for a light first-stage node
+XPLOAD2 RUN PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=2 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ 3 uA, six fingers of the diode
+XNRUNPARK RUN PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRUNB RUNB RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRUNB RUNB RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Bias-present detector. A sink mirrored from IBIAS pulls NOBIAS low against a weak always-on pull-up,
+* so NOBIAS rises and EN falls when the IBIAS pin is open.
+XNDETECT NOBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 1 uA capability
+XPLEAK1 LEAK1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six 0.42/20 in series, about 0.2 uA, well below the 1 uA sink
+XPLEAK2 LEAK2 VSS LEAK1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLEAK3 LEAK3 VSS LEAK2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLEAK4 LEAK4 VSS LEAK3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLEAK5 LEAK5 VSS LEAK4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLEAK6 NOBIAS VSS LEAK5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* EN = RUN and bias present
+XPENA ENP RUNB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPENB EN NOBIAS ENP VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNENA EN RUNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNENB EN NOBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimated wire load
+Cw_PDB PDB VSS 3f
+Cw_NBIAS NBIAS VSS 5f
+Cw_PBIAS PBIAS VSS 5f
+Cw_TAIL TAIL VSS 3f
+Cw_MIRROR MIRROR VSS 3f
+Cw_FIRST FIRST VSS 3f
+Cw_HYST HYST VSS 1f
+Cw_HYSTS HYSTS VSS 1f
+Cw_CLAMPREF CLAMPREF VSS 2f
+Cw_CLAMPMID CLAMPMID VSS 1f
+Cw_RUN RUN VSS 2f
+Cw_RUNB RUNB VSS 2f
+Cw_NOBIAS NOBIAS VSS 2f
+Cw_LEAK1 LEAK1 VSS 1f
+Cw_LEAK2 LEAK2 VSS 1f
+Cw_LEAK3 LEAK3 VSS 1f
+Cw_LEAK4 LEAK4 VSS 1f
+Cw_LEAK5 LEAK5 VSS 1f
+Cw_ENP ENP VSS 1f
+
+.ends neva_comp

@@ -1,0 +1,141 @@
+* NEVA-BIAS output divider
+
+.subckt neva_divider VOUT TAP PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+
+* string above the tap section, split for its distributed capacitance
+XRTOP1 VOUT S1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=228.2 $ 6.76 MOhm above T00 in four pieces
+XRTOP2 S1 S2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=228.2
+XRTOP3 S2 S3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=228.2
+XRTOP4 S3 T00 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=228.2
+
+* tap section, T00 is code 0000 and T15 is code 1111
+XRTAP00 T00 T01 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455 $ 6 kOhm, one 0.5 % step
+XRTAP01 T01 T02 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP02 T02 T03 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP03 T03 T04 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP04 T04 T05 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP05 T05 T06 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP06 T06 T07 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP07 T07 T08 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP08 T08 T09 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP09 T09 T10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP10 T10 T11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP11 T11 T12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP12 T12 T13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP13 T13 T14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+XRTAP14 T14 T15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
+
+* string below the tap section
+XRBOT T15 FOOT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=156.6 $ 1.155 MOhm, T07/T08 midpoint at 0.15 of the string
+
+* capacitive divider across the string
+XCTOPA VOUT CMID sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2.0 pF each, 1.0 pF in series; 4.2 V a MIM at 8.3 V
+XCTOPB CMID CDIV sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCBOTA CDIV VSS sky130_fd_pr__cap_mim_m3_1 w=36.66 l=36.66 $ 5.42 pF in all, C_top : C_bot = R_bot : R_top
+XCBOTB CDIV VSS sky130_fd_pr__cap_mim_m3_1 w=36.66 l=36.66
+
+* In power-down the capacitor node is cut from the string and held at VSS, so it does not charge from the
+* foot clamp and the tap is right at release.
+XNISO T00 PDB CDIV VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no DC current, only the string node's charge
+XNHOLD CDIV PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* foot switch and power-down foot clamp
+XNFOOT FOOT PDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kOhm, below 0.1 step at 1 uA
+XPCLAMP FOOT PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the taps near VDD in power-down
+
+* power-down and trim complements
+XNPDB PDB PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPPDB PDB PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTRIM0B TRIM0B TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPTRIM0B TRIM0B TRIM0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTRIM1B TRIM1B TRIM1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPTRIM1B TRIM1B TRIM1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTRIM2B TRIM2B TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPTRIM2B TRIM2B TRIM2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTRIM3B TRIM3B TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPTRIM3B TRIM3B TRIM3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Tap mux, a binary tree of NMOS pass devices. A PMOS in a VDD well would forward-bias its drain here,
+* because the taps sit up to 0.7 V above VDD in power-down; the 1.2 V signal needs no PMOS.
+* select between tap pairs (TRIM0)
+XMUX1_0 T00 TRIM0B N1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_1 T01 TRIM0 N1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_2 T02 TRIM0B N1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_3 T03 TRIM0 N1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_4 T04 TRIM0B N1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_5 T05 TRIM0 N1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_6 T06 TRIM0B N1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_7 T07 TRIM0 N1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_8 T08 TRIM0B N1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_9 T09 TRIM0 N1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_10 T10 TRIM0B N1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_11 T11 TRIM0 N1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_12 T12 TRIM0B N1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_13 T13 TRIM0 N1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_14 T14 TRIM0B N1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_15 T15 TRIM0 N1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* select TRIM1
+XMUX2_0 N1_0 TRIM1B N2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX2_1 N1_1 TRIM1 N2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX2_2 N1_2 TRIM1B N2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX2_3 N1_3 TRIM1 N2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX2_4 N1_4 TRIM1B N2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX2_5 N1_5 TRIM1 N2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX2_6 N1_6 TRIM1B N2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX2_7 N1_7 TRIM1 N2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* select TRIM2
+XMUX3_0 N2_0 TRIM2B N3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX3_1 N2_1 TRIM2 N3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX3_2 N2_2 TRIM2B N3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX3_3 N2_3 TRIM2 N3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* select TRIM3
+XMUX4_0 N3_0 TRIM3B TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX4_1 N3_1 TRIM3 TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire load
+Cw_S1 S1 VSS 5f
+Cw_S2 S2 VSS 5f
+Cw_S3 S3 VSS 5f
+Cw_T00 T00 VSS 2f
+Cw_T01 T01 VSS 2f
+Cw_T02 T02 VSS 2f
+Cw_T03 T03 VSS 2f
+Cw_T04 T04 VSS 2f
+Cw_T05 T05 VSS 2f
+Cw_T06 T06 VSS 2f
+Cw_T07 T07 VSS 2f
+Cw_T08 T08 VSS 2f
+Cw_T09 T09 VSS 2f
+Cw_T10 T10 VSS 2f
+Cw_T11 T11 VSS 2f
+Cw_T12 T12 VSS 2f
+Cw_T13 T13 VSS 2f
+Cw_T14 T14 VSS 2f
+Cw_T15 T15 VSS 2f
+Cw_FOOT FOOT VSS 3f
+Cw_CMID CMID VSS 5f
+Cw_CDIV CDIV VSS 5f
+Cw_PDB PDB VSS 3f
+Cw_TRIM0B TRIM0B VSS 3f
+Cw_TRIM1B TRIM1B VSS 3f
+Cw_TRIM2B TRIM2B VSS 3f
+Cw_TRIM3B TRIM3B VSS 3f
+Cw_N1_0 N1_0 VSS 1f
+Cw_N1_1 N1_1 VSS 1f
+Cw_N1_2 N1_2 VSS 1f
+Cw_N1_3 N1_3 VSS 1f
+Cw_N1_4 N1_4 VSS 1f
+Cw_N1_5 N1_5 VSS 1f
+Cw_N1_6 N1_6 VSS 1f
+Cw_N1_7 N1_7 VSS 1f
+Cw_N2_0 N2_0 VSS 2f
+Cw_N2_1 N2_1 VSS 2f
+Cw_N2_2 N2_2 VSS 2f
+Cw_N2_3 N2_3 VSS 2f
+Cw_N3_0 N3_0 VSS 3f
+Cw_N3_1 N3_1 VSS 3f
+
+.ends neva_divider

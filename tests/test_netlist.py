@@ -1,0 +1,49 @@
+"""Netlist flattening for the stress bench"""
+
+import pytest
+
+from measure.netlist import flatten, series_midpoints, stress_pairs
+from measure.waveform import MeasureError
+
+NETLIST = """
+* two-level test cell
+.subckt pair A B VSS
+XC1 A MID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 MID B sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XM1 B A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1
++ l=0.5
+.ends
+.subckt top IN OUT VSS
+Xp IN N1 VSS pair
+Xq N1 OUT VSS pair ; second
+.ends
+Xdut in out 0 top
+"""
+
+
+def test_flatten_names_and_ports():
+    devices = {path: (kind, nodes) for path, kind, nodes in flatten(NETLIST, "Xdut")}
+    assert devices["xdut.xp.xc1"] == ("mim", ("in", "xdut.xp.mid"))
+    assert devices["xdut.xq.xc2"] == ("mim", ("xdut.xq.mid", "out"))
+    assert devices["xdut.xq.xm1"] == ("mos", ("out", "xdut.n1", "0", "0"))
+
+
+def test_stress_pairs_of_a_mos():
+    pairs = dict((name, (a, b)) for name, a, b in stress_pairs(flatten(NETLIST, "xdut")))
+    assert pairs["xdut.xp.xm1:gs"] == ("in", "0")
+    assert pairs["xdut.xp.xm1:gd"] == ("in", "xdut.n1")
+    assert pairs["xdut.xp.xc1:c"] == ("in", "xdut.xp.mid")
+
+
+def test_series_midpoints():
+    midpoints = series_midpoints(flatten(NETLIST, "xdut"))
+    assert midpoints == {"xdut.xp.mid": ("in", "xdut.n1"), "xdut.xq.mid": ("xdut.n1", "out")}
+
+
+def test_missing_subcircuit_and_port_count_fail():
+    with pytest.raises(MeasureError):
+        flatten(NETLIST.replace(".subckt pair A B VSS", ".subckt pear A B VSS"), "xdut")
+    with pytest.raises(MeasureError):
+        flatten(NETLIST.replace("Xdut in out 0 top", "Xdut in out top"), "xdut")
+    with pytest.raises(MeasureError):
+        flatten(NETLIST, "xnone")
