@@ -8,7 +8,12 @@ XPPDB PDB PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * IBIAS diode behind its power-down switch
 XNIBSW IBIAS PDB NBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, opens the pin in power-down
-XNBIASD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 2 uA at gm/ID 6.6, fingers as wide as the 0.5 uA sink
+* The diode is four separate devices, not nf=4, because the kit's bin for a 1 um finger at l=8 gives a negative
+* vsat and stops the simulator.
+XNBIASD1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA at gm/ID 6.6 in all, each as wide as the 0.5 uA sink
+XNBIASD2 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNBIASD3 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNBIASD4 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNBIASPARK NBIAS PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PMOS bias from a quarter of IBIAS
