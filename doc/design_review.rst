@@ -24,7 +24,8 @@ specification, and was then simulated on the divider's own bench.
        drivers stays in reserve.
      - ``stress`` bench at every corner with 50 ps steps, a code drop that idles the pump for several
        microseconds, the burst after it, and power-down entry; ``stage_transfer`` prints the peak reverse voltage
-       of one stage.
+       of one stage. The simulations showed that the reverse voltage is set by the stage's mean step, not by the
+       edge (see the design notes). The regulated macro reads 4.33 V at ff.
    * - R2
      - The 8 MOhm string's own capacitance makes the tap lag VOUT by 0.1 to 1.5 us, so the limit cycle grows to
        several percent and its mean moves.

@@ -52,16 +52,25 @@ cenload enload 0 5f
 .meas tran ratio param='tap_settled/vout_settled'
 
 * highest tap or mux node in power-down from 8.3 V
-.meas tran tap_pd_max_v max par('max(max(v(xdiv.t00),v(tap)),max(v(xdiv.n1_0),v(xdiv.n3_0)))') from=62u to=70u
-
-* largest voltage on one MIM over the whole run
-.meas tran vmim_top_max max par('max(abs(v(vout)-v(xdiv.cmid)),abs(v(xdiv.cmid)-v(xdiv.cdiv)))')
-.meas tran vmim_bot_max max par('abs(v(xdiv.cdiv))')
-.meas tran vmim_max_v param='max(vmim_top_max,vmim_bot_max)'
+.meas tran top_pd_max max v(xdiv.t00) from=62u to=70u
+.meas tran tap_pd_node_max max v(tap) from=62u to=70u
+.meas tran first_mux_pd_max max v(xdiv.n1_0) from=62u to=70u
+.meas tran last_mux_pd_max max v(xdiv.n3_0) from=62u to=70u
+.meas tran tap_pd_max_v param='max(max(top_pd_max,tap_pd_node_max),max(first_mux_pd_max,last_mux_pd_max))'
 
 .control
 set num_threads=1
 run
+
+* largest voltage on one MIM over the whole run
+let mim_upper = abs(v(vout)-v(xdiv.cmid))
+let mim_lower = abs(v(xdiv.cmid)-v(xdiv.cdiv))
+let mim_bottom = abs(v(xdiv.cdiv))
+meas tran mim_upper_peak max mim_upper
+meas tran mim_lower_peak max mim_lower
+meas tran mim_bottom_peak max mim_bottom
+let vmim_max_v = max(mim_upper_peak, max(mim_lower_peak, mim_bottom_peak))
+print vmim_max_v
 
 * tracking error against the settled ratio, from 1 us after release
 meas tran tap_now find v(tap) at=59.9u

@@ -21,7 +21,25 @@ Every figure below is from the schematic (transistors with junction areas and es
 run named beside it. No layout is drawn yet, so no figure is from an extracted layout, and the model does not exist
 yet.
 
-RESULTS_TABLE
+All figures are from one `signoff run signoff/neva_bias.toml` of this tree (the run that `.ci/run` makes), on the
+schematic.
+
+| figure | limit | tt_3v3_27 | ss_3v0_m10 | ff_3v6_70 |
+|---|---|---|---|---|
+| start-up to 7.2 V into 20 pF (us) | at most 15 | 7.37 | 9.87 | 6.07 |
+| dynamic efficiency, 0 to 7.2 V (%) | at least 10 (stretch 14) | 11.6 | | |
+| mean output in regulation, code 1000 (V) | 7.84 to 8.16 at tt, 7.68 to 8.32 elsewhere | 8.024 | 8.010 to 8.045 over the corners | |
+| limit-cycle ripple, peak to peak (% of 8.0 V) | at most 4 | 1.96 | 1.12 to 1.96 over the corners | |
+| supply current in regulation, 1 uA load (uA) | at most 80 | 30.7 | | |
+| mean output after trim (V) | 7.84 to 8.16 | 7.988 | 7.974 | 8.011 |
+| power-down current (uA) | at most 1 | | | 0.50 |
+| largest gate voltage of any MOS (V) | at most 5.5 | | | 4.33 |
+| largest voltage on one MIM (V) | at most 5.0 | 3.81 to 4.09 over the corners | | 4.09 |
+| trip error before trim, 40 samples (%) | -3.75 to +3.75 | | -1.67 to +0.86 | |
+| trip error after trim at 3.0 V and -10 C, 40 samples (%) | -1 to +1 | | -0.30 to +0.19 | |
+
+The efficiency's stretch figure of 14 % is missed (11.6 %). The model agreement row has no figure yet, because the
+model is not built.
 
 ## Ports
 

@@ -11,8 +11,10 @@ a fast edge, before charge moves. A 5-stage scratch pump at ff, 3.6 V and 70 C, 
 period. The cause is that at light load every off-phase diode holds 2 Vphi - V_T in steady state, since almost no
 charge moves, so slow edges take only about 0.1 V off the peak. The `stage_transfer` bench shows the same 6.14 V for
 a stage near its open-loop V_inf at ff_3v6_70. In regulation the stages sit far below V_inf, and the reverse voltage is
-the mean stage step plus Vphi (4.31 V at 8.3 V in `ladder_stress`). The `stress` bench decides whether any sequence of
-the regulated macro reaches 5.5 V. The rail clamp of about 3.1 V for the drivers stays the fix if it does.
+the mean stage step plus Vphi (4.31 V at 8.3 V in `ladder_stress`). The `stress` bench at ff_3v6_70 (start-up at code 1111, a drop to 0000 that idles the pump, the burst
+after it and power-down entry, 50 ps steps) read 4.33 V on the worst gate, so the regulated macro stays below 5.5 V
+and no rail clamp was added. Note that a lost regulation loop (the R8 case) would take the stages toward V_inf and
+past 5.5 V, which is why the bias-present detector matters.
 
 ## Delay element gave almost no delay
 
@@ -53,3 +55,9 @@ specification's power-up starts from 0 V, so the bench now holds VOUT at 0 V wit
 The 3 to 10 ns non-overlap of P1 and P2 is shorter than the 11 to 23 ns edges of the slew-limited rails, so PH1 and
 PH2 overlap by 7 to 14 ns at the 10 % level. The design review found no loss path for overlap (separate driver chains,
 reverse-biased diodes), and removing it would take about 15 ns of the transfer time, so it was left.
+
+## Comparator bias diode stopped the simulator
+
+The comparator's IBIAS diode was first drawn as one device with nf=4 and 1 um fingers at l=8. The kit's bin for it
+gives a negative saturation velocity, and ngspice stops on the parameter check at every corner. The diode is now four
+separate 1/8 um devices, each equal to the 0.5 uA sink it is mirrored into.
