@@ -89,5 +89,5 @@ specification, and was then simulated on the divider's own bench.
      - blocks startup_time
      - The compensation node is disconnected from the string and held at VSS in power-down, and reconnected at
        release.
-     - ``div_pd_release`` block bench (50 us of power-down, then release and an output ramp) and the ``startup``
+     - ``pd_release`` bench (50 us of power-down, then release and an output ramp; the project's own row enable_after_long_power_down, EN within 1 us) and the ``startup``
        bench, which now holds power-down for 50 us before release.

@@ -42,7 +42,6 @@ xnload enload en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xpload enload en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cenload enload 0 5f
 
-.save v(tap) v(vout) v(xdiv.t00) v(xdiv.n1_0) v(xdiv.n3_0) v(xdiv.cmid) v(xdiv.cdiv)
 .tran 10n 70u
 
 * tap at release and ratio once settled at 8 V
