@@ -27,9 +27,9 @@ signoff:
 	signoff run $(CONFIG)
 
 # designers' block benches at one corner
-BLOCKS := clk_phases clk_driver stage_transfer ladder_open div_step comp_offset div_pd_release macro_no_bias macro_no_vref
+BLOCKS := clk_phases clk_driver stage_transfer ladder_open ladder_stress comp_offset comp_delay div_pd_release macro_no_bias macro_no_vref
 blocks:
-	for bench in $(BLOCKS); do signoff sim signoff/blocks.toml $$bench --corner $(CORNER) || exit 1; done
+	for bench in $(BLOCKS); do signoff sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; done
 
 clean:
 	rm -rf build
