@@ -1,7 +1,7 @@
 NEVA-BIAS power-down current
 * VOUT starts where the foot clamp and the load settle it in power-down, so the last 10 us read the settled
 * current and not the discharge of a charged output.
-.param t_release=1 t_enter=2 code=8 t_code=1 code_after=8 ibias_open=0 vref_open=0
+.param t_release=1 t_enter=2 t_leave=3 t_clock=1.2u code=8 t_code=1 code_after=8 ibias_open=0 vref_open=0 vout_start=0 t_letgo=10n
 .include $ROOT/cells/neva_core.spice
 .include $ROOT/cells/neva_bias.spice
 .include $ROOT/benches/lib/macro_sources.spice

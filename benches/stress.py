@@ -15,7 +15,7 @@ LEVELS = ("neva_core", "neva_bias")
 # Code 1111 runs the ladder at its highest output; the drop to 0000 makes an idle gap of several microseconds
 # before the next burst, whose first edge meets the widest stage gap.
 SEQUENCE = """
-.param t_release=2u code=15 t_code=16u code_after=0 t_enter=26u ibias_open=0 vref_open=0
+.param t_release=2u code=15 t_code=16u code_after=0 t_enter=26u t_leave=1 t_clock=1.2u ibias_open=0 vref_open=0 vout_start=0 t_letgo=10n
 .include {root}/benches/lib/macro_sources.spice
 .options method=gear
 .tran 50p 28u 0 50p

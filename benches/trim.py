@@ -23,7 +23,7 @@ DECK = """NEVA-BIAS production trim reading, code {code:04b}, {vdd:g} V, {temp:g
 .include {netlist}
 .include {root}/cells/neva_core.spice
 .include {root}/cells/neva_bias.spice
-.param t_release=2u t_enter=1 code={code} t_code=1 code_after={code} ibias_open=0 vref_open=0
+.param t_release=2u t_enter=1 t_leave=2 t_clock=1.2u code={code} t_code=1 code_after={code} ibias_open=0 vref_open=0 vout_start=0 t_letgo=10n
 .include {root}/benches/lib/macro_sources.spice
 .ic v(vout)={vstart}
 
