@@ -6,8 +6,12 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.spice import Corner, run  # noqa: E402
+from measure.trip import center, error_pct, hysteresis_pct, untrimmed_error_pct  # noqa: E402
 from measure.waveform import MeasureError, figures  # noqa: E402
-from trim.search import TARGET_V, nominal_gain, search  # noqa: E402
+from trim.production import trim_and_hold  # noqa: E402
+from trim.search import TARGET_V, TrimError, nominal_gain  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
@@ -20,29 +24,8 @@ HOLD_S = 2e-6
 DECK = """NEVA-BIAS trip point, code {code:04b}, {vdd:g} V, {temp:g} C
 {header}
 .include {netlist}
-
-* supply, power-down and trim
-Vsupply supply 0 dc {vdd}
-Rsupply supply vdd 1
-Vpd pd_source 0 dc 0
-Rpd pd_source pd 1k
-Vtrim3 trim3_source 0 dc {bit3}
-Vtrim2 trim2_source 0 dc {bit2}
-Vtrim1 trim1_source 0 dc {bit1}
-Vtrim0 trim0_source 0 dc {bit0}
-Rtrim3 trim3_source trim3 1k
-Rtrim2 trim2_source trim2 1k
-Rtrim1 trim1_source trim1 1k
-Rtrim0 trim0_source trim0 1k
-
-* reference and bias mirror
-Vref vref_source 0 dc {vref}
-Rref vref_source vref 10k
-Vbias_reference bias_reference 0 dc {vdd}
-Ibias_reference bias_gate 0 dc 2u
-XMbias_reference bias_gate bias_gate bias_reference bias_reference sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vbias_supply bias_supply 0 dc {vdd}
-XMbias_out ibias bias_gate bias_supply bias_supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.param t_release=1.1u t_enter=1 t_leave=2 t_clock=1 code={code} t_code=1 code_after={code} ibias_open=0 vref_open=0
+.include {root}/benches/lib/sources.spice
 
 * slow triangle on the output
 Vout vout_source 0 pwl(0 {low} {hold} {low} {top} {high} {end} {low})
@@ -51,12 +34,11 @@ Rout vout_source vout 100
 * divider and comparator, the comparator loaded by the clock generator with CLK low
 Xdiv vout tap pd trim3 trim2 trim1 trim0 vdd 0 neva_divider
 Xcmp tap vref ibias pd en vdd 0 neva_comp
-Vclk clk 0 dc 0
 Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 
 .tran 10n {end} 0 20n
 .save v(vout) v(en)
-.meas tran up find v(vout) when v(en)={half} fall=1
+.meas tran up find v(vout) when v(en)={half} fall=1 td={hold}
 .meas tran down find v(vout) when v(en)={half} rise=1 td={top}
 .end
 """
@@ -64,12 +46,11 @@ Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 
 def trip(corner, code, vdd, temp, tag):
     """Rising and falling trip of the output, in volts, at one code, supply and temperature."""
-    center = TARGET_V * nominal_gain(code)
-    bits = {f"bit{n}": vdd * ((code >> n) & 1) for n in range(4)}
+    middle = TARGET_V * nominal_gain(code)
     deck = DECK.format(
-        code=code, vdd=vdd, temp=temp, header=corner.header_at(vdd, temp), netlist=corner.netlist,
-        vref=corner.vref, low=center * (1 - WINDOW), high=center * (1 + WINDOW), hold=HOLD_S,
-        top=HOLD_S + RAMP_S, end=HOLD_S + 2 * RAMP_S, half=vdd / 2, **bits)
+        code=code, vdd=vdd, temp=temp, header=corner.header_at(vdd, temp), netlist=corner.netlist, root=ROOT,
+        low=middle * (1 - WINDOW), high=middle * (1 + WINDOW), hold=HOLD_S, top=HOLD_S + RAMP_S,
+        end=HOLD_S + 2 * RAMP_S, half=vdd / 2)
     output = run(deck, f"trip_{tag}_{code:04b}", corner.folder, log=lambda line: None)
     found = figures(output, ["up", "down"])
     return found["up"], found["down"]
@@ -78,34 +59,35 @@ def trip(corner, code, vdd, temp, tag):
 def main():
     corner = Corner()
     print(f"trip_mc: {corner.name}, sample seed {corner.seed or 'none'}")
-    warm = {}
+    trips = {}
 
-    def measure(code):
-        if code not in warm:
-            up, down = trip(corner, code, TRIM_VDD, TRIM_TEMP, "warm")
-            warm[code] = (up + down) / 2
-            print(f"trip_mc: code {code:04b} at {TRIM_VDD} V, {TRIM_TEMP:g} C trips at {up:.4f} V up, {down:.4f} V down")
-        return warm[code]
+    def measure(code, vdd, temp):
+        key = (code, vdd, temp)
+        if key not in trips:
+            tag = "warm" if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else "corner"
+            trips[key] = trip(corner, code, vdd, temp, tag)
+            up, down = trips[key]
+            print(f"trip_mc: code {code:04b} at {vdd:g} V, {temp:g} C trips at {up:.4f} V up, {down:.4f} V down")
+        return center(*trips[key])
 
     # Interpolate to zero correction between the two middle codes
-    untrimmed = (measure(0b0111) + measure(0b1000)) / 2
+    untrimmed = untrimmed_error_pct(measure(0b0111, TRIM_VDD, TRIM_TEMP), measure(0b1000, TRIM_VDD, TRIM_TEMP))
 
     # Trim at 3.3 V and 27 C, then hold the code at the corner
-    code, _ = search(measure, log=lambda line: print(f"trip_mc: {line}"))
-    up, down = trip(corner, code, corner.vdd, corner.temp, "corner")
-    held = (up + down) / 2
-    print(f"trip_mc: code {code:04b} at {corner.vdd:g} V, {corner.temp:g} C trips at {up:.4f} V up, {down:.4f} V down")
+    code, _, held = trim_and_hold(measure, (TRIM_VDD, TRIM_TEMP), (corner.vdd, corner.temp),
+                                  log=lambda line: print(f"trip_mc: {line}"))
+    up, down = trips[(code, corner.vdd, corner.temp)]
 
-    print(f"err_untrimmed_pct = {100 * (untrimmed / TARGET_V - 1):.6g}")
-    print(f"err_trimmed_cold_pct = {100 * (held / TARGET_V - 1):.6g}")
+    print(f"err_untrimmed_pct = {untrimmed:.6g}")
+    print(f"err_trimmed_cold_pct = {error_pct(held):.6g}")
     print(f"code = {code}")
-    print(f"hyst_pct = {100 * (up - down) / TARGET_V:.6g}")
+    print(f"hyst_pct = {hysteresis_pct(up, down):.6g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except MeasureError as error:
+    except (MeasureError, TrimError) as error:
         print(f"trip_mc: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,7 @@ import subprocess
 
 from measure.waveform import MeasureError
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FAILURE = re.compile(r"^(error|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)", re.IGNORECASE)
 
 
@@ -25,21 +26,38 @@ class Corner:
             raise MeasureError(f"the sign-off environment is incomplete: {error}") from error
         self.seed = environ.get("SIGNOFF_SEED", "")
 
+    def levels_above(self, names):
+        """Include lines for the project's levels that the sign-off netlist does not define itself."""
+        with open(self.netlist) as handle:
+            defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.IGNORECASE | re.MULTILINE))
+        defined = {name.lower() for name in defined}
+        return "\n".join(f".include {ROOT}/cells/{name}.spice" for name in names if name.lower() not in defined)
+
     def header_at(self, vdd, temp):
         """The corner's header with another supply and temperature; process and mismatch stay."""
         with open(self.header) as handle:
-            lines = handle.read().splitlines()
-        replaced = []
-        for line in lines:
-            word = line.split()[0].lower() if line.split() else ""
-            if word == ".temp":
-                line = f".temp {temp:g}"
-            elif word == ".param" and re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
-                line = f".param vdd={vdd:g}"
-            replaced.append(line)
-        if not any(line.startswith(".temp") for line in replaced):
-            raise MeasureError("the header has no .temp line")
-        return "\n".join(replaced) + "\n"
+            return header_at(handle.read(), vdd, temp)
+
+
+def header_at(text, vdd, temp):
+    """Header text with its .temp and vdd parameter replaced; each must be there exactly once."""
+    replaced = []
+    found = {"temp": 0, "vdd": 0}
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".temp":
+            line = f".temp {temp:g}"
+            found["temp"] += 1
+        elif word == ".param" and re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
+            if len(re.findall(r"=", line)) != 1:
+                raise MeasureError(f"the header sets more than vdd on one line: {line}")
+            line = f".param vdd={vdd:g}"
+            found["vdd"] += 1
+        replaced.append(line)
+    for name, count in found.items():
+        if count != 1:
+            raise MeasureError(f"the header has {count} {name} lines, one needed")
+    return "\n".join(replaced) + "\n"
 
 
 def run(deck_text, name, folder, log=print):
@@ -48,7 +66,9 @@ def run(deck_text, name, folder, log=print):
     with open(path, "w") as handle:
         handle.write(deck_text)
     log(f"{name}: running ngspice")
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    # Give ngspice the project root, which the bench includes name as $ROOT, as signoff does for its decks
+    environ = dict(os.environ, ROOT=ROOT)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, env=environ)
     output = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)

@@ -91,6 +91,26 @@ def limit_cycles(t, vout, enable, threshold, cycles):
     }
 
 
+def pulses(t, v, level):
+    """Whole pulses of v about a level, as (start, width, polarity) with polarity "high" or "low".
+
+    A pulse runs from one crossing to the next crossing of the other direction; the parts before the first
+    crossing and after the last are not whole pulses.
+    """
+    rises = [(float(time), "rise") for time in crossings(t, v, level, "rise")]
+    falls = [(float(time), "fall") for time in crossings(t, v, level, "fall")]
+    edges = sorted(rises + falls)
+    found = []
+    for (start, edge), (stop, _) in zip(edges[:-1], edges[1:]):
+        found.append((start, stop - start, "high" if edge == "rise" else "low"))
+    return found
+
+
+def runts(t, v, level, width):
+    """Pulses of either polarity that cross the level and last less than width."""
+    return [pulse for pulse in pulses(t, v, level) if pulse[1] < width]
+
+
 def worst(values):
     """Name and value of the largest entry; the first name in sorted order wins a tie."""
     if not values:

@@ -11,6 +11,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from measure.post import release_time  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 
 
@@ -21,21 +22,21 @@ def record(bench, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_3v3_27")
-    parser.add_argument("--release", type=float, default=52e-6, help="start-up bench's power-down release in s")
     parser.add_argument("--out", default="doc/typical.png")
     args = parser.parse_args()
 
     try:
-        startup = read_table(record("startup", args.corner), ["time", "v(vout)"])
+        startup = read_table(record("startup", args.corner), ["time", "v(vout)", "v(vdd)", "v(pd)"])
         reg = read_table(record("reg", args.corner), ["time", "v(vout)", "v(xdut.en)"])
+        release = release_time(startup)
     except MeasureError as error:
         print(f"plot: {error}; run the startup and reg benches first", file=sys.stderr)
         return 1
 
     # Draw start-up from release and the last limit cycles
     figure, (left, right) = plt.subplots(1, 2, figsize=(10, 3.6))
-    shown = startup["time"] >= args.release - 1e-6
-    left.plot((startup["time"][shown] - args.release) * 1e6, startup["v(vout)"][shown])
+    shown = startup["time"] >= release - 1e-6
+    left.plot((startup["time"][shown] - release) * 1e6, startup["v(vout)"][shown])
     left.axhline(7.2, color="grey", linestyle=":")
     left.set(xlabel="time from PD release (us)", ylabel="VOUT (V)", title=f"start-up into 20 pF, {args.corner}")
     last = reg["time"] >= reg["time"][-1] - 10e-6

@@ -68,3 +68,45 @@ def test_garbled_reading_fails(bad):
 def test_empty_readings_fail():
     with pytest.raises(TrimError):
         best_code({})
+
+
+def test_trim_and_hold_reads_the_held_code_at_the_corner():
+    from trim.production import trim_and_hold
+
+    calls = []
+
+    def measure(code, vdd, temp):
+        calls.append((code, vdd, temp))
+        # 1 % high at 3.3 V and 27 C, and another 0.5 % high at 3.0 V and -10 C
+        cold = 0.005 if (vdd, temp) == (3.0, -10.0) else 0.0
+        return 8.0 * (1.01 + cold) * nominal_gain(code)
+
+    code, readings, held = trim_and_hold(measure, (3.3, 27.0), (3.0, -10.0), log=lambda line: None)
+    assert all((vdd, temp) == (3.3, 27.0) for _, vdd, temp in calls[:-1])
+    assert calls[-1] == (code, 3.0, -10.0)
+    assert readings[code] == pytest.approx(8.0 * 1.01 * nominal_gain(code))
+    assert held == pytest.approx(8.0 * 1.015 * nominal_gain(code))
+    assert code == 0b0110
+
+
+def test_trim_and_hold_at_the_trim_point_reuses_the_reading():
+    from trim.production import trim_and_hold
+
+    calls = []
+
+    def measure(code, vdd, temp):
+        calls.append(code)
+        return 8.0 * 0.99 * nominal_gain(code)
+
+    code, readings, held = trim_and_hold(measure, (3.3, 27.0), (3.3, 27.0), log=lambda line: None)
+    assert held == readings[code]
+    assert len(calls) == len(readings)
+
+
+def test_trim_and_hold_refuses_a_garbled_point():
+    from trim.production import trim_and_hold
+
+    with pytest.raises(TrimError):
+        trim_and_hold(lambda code, vdd, temp: 8.0, (3.3,), (3.0, -10.0), log=lambda line: None)
+    with pytest.raises(TrimError):
+        trim_and_hold(lambda code, vdd, temp: 8.0, (3.3, 27.0), ("3.0", -10.0), log=lambda line: None)
