@@ -6,6 +6,11 @@
 XNPDB PDB PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPPDB PDB PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* park the input at VREF in power-down
+* The divider opens its mux in power-down, so the input gates hold VREF and put no charge on the string at release.
+XNPARK VFB PD VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, only holds 0.14 pF
+XPPARK VFB PDB VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * IBIAS diode behind its power-down switch
 XNIBSW IBIAS PDB NBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, opens the pin in power-down
 * The diode is four separate devices, not nf=4, because the kit's bin for a 1 um finger at l=8 gives a negative
@@ -32,7 +37,7 @@ XNLOADB FIRST MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.1
 * point by 2.5 mV either way.
 XNHYSTA HYST NBIAS HYSTS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two 0.42/15 in series, about 50 nA
 XNHYSTB HYSTS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNHYSTRUN FIRST RUN HYST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNHYSTRUN FIRST RUNR HYST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNHYSTSTOP MIRROR RUNB HYST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Clamp the first-stage output near its trip point, so a small overdrive moves it back across in a few
@@ -49,8 +54,20 @@ XPCLAMPHIGH VSS VSS FIRST FIRST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.121
 XNGAIN RUN FIRST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3 uA at the load's VGS, short for a light first-stage node
 XPLOAD2 RUN PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=2 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ 3 uA, six fingers of the diode
 XNRUNPARK RUN PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNRUNB RUNB RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPRUNB RUNB RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Restore RUN with a Schmitt trigger, so a kick that wiggles RUN near its threshold makes no runt on EN. The
+* hysteresis current is steered from the restored levels, so the trip snaps once it starts.
+XNSCHA SCHN RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, RUN carries 3 uA
+XNSCHB RUNB RUN SCHN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSCHF VDD RUNB SCHN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the upper threshold
+XPSCHA SCHP RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSCHB RUNB RUN SCHP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSCHF VSS RUNB SCHP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the lower threshold
+* Feed the restored edge back into the first stage, so that the decision regenerates past any kick from the
+* input pair, the hysteresis switches or the pump.
+XCREGEN FIRST RUNB sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest MIM, about 9 fF against 25 fF on FIRST
+XNRUNR RUNR RUNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRUNR RUNR RUNB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bias-present detector. A sink mirrored from IBIAS pulls NOBIAS low against a weak always-on pull-up,
 * so NOBIAS rises and EN falls when the IBIAS pin is open.
@@ -81,6 +98,9 @@ Cw_CLAMPREF CLAMPREF VSS 2f
 Cw_CLAMPMID CLAMPMID VSS 1f
 Cw_RUN RUN VSS 2f
 Cw_RUNB RUNB VSS 2f
+Cw_RUNR RUNR VSS 1f
+Cw_SCHN SCHN VSS 1f
+Cw_SCHP SCHP VSS 1f
 Cw_NOBIAS NOBIAS VSS 2f
 Cw_LEAK1 LEAK1 VSS 1f
 Cw_LEAK2 LEAK2 VSS 1f

@@ -29,15 +29,15 @@ XRTAP14 T14 T15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.8455
 XRBOT T15 FOOT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=156.6 $ 1.155 MOhm, T07/T08 midpoint at 0.15 of the string
 
 * capacitive divider across the string
-XCTOPA VOUT CMID sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2.0 pF each, 1.0 pF in series; 4.2 V a MIM at 8.3 V
-XCTOPB CMID CDIV sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCBOTA CDIV VSS sky130_fd_pr__cap_mim_m3_1 w=36.66 l=36.66 $ 5.42 pF in all, C_top : C_bot = R_bot : R_top
-XCBOTB CDIV VSS sky130_fd_pr__cap_mim_m3_1 w=36.66 l=36.66
+XCTOPA VOUT CMID sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58 $ 3.0 pF each, 1.5 pF in series; 4.2 V a MIM at 8.3 V
+XCTOPB CMID T00 sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 
-* In power-down the capacitor node is cut from the string and held at VSS, so it does not charge from the
-* foot clamp and the tap is right at release.
-XNISO T00 PDB CDIV VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no DC current, only the string node's charge
-XNHOLD CDIV PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* C_bot returns to the foot, so the foot's step at power-down release divides as the string does. T00 also has
+* about 41 fF of its own to VSS (taps, mux, string ends), which no choice of C_bot can make right for both a VOUT
+* step and a foot step. C_bot splits the difference, which leaves the tap 0.5 % high just after release and
+* 1.3 % short on fast VOUT steps, both settling with the string. The caps are 1.5 times the first cut's for that.
+XCBOTA T00 FOOT sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10 $ 8.19 pF in all, 5.4 times C_top plus half of 6.4 times T00's own
+XCBOTB T00 FOOT sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10
 
 * foot switch and power-down foot clamp
 XNFOOT FOOT PDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kOhm, below 0.1 step at 1 uA
@@ -91,15 +91,25 @@ XMUX3_1 N2_1 TRIM2 N3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 XMUX3_2 N2_2 TRIM2B N3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUX3_3 N2_3 TRIM2 N3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* select TRIM3
-XMUX4_0 N3_0 TRIM3B TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX4_1 N3_1 TRIM3 TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* select TRIM3, and open the mux output in power-down
+XMUX4_0 N3_0 SELLOW TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX4_1 N3_1 SELHIGH TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SELLOW = not (TRIM3 or PD), SELHIGH = not (TRIM3B or PD)
+XPSELLOWA SELLOWP TRIM3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSELLOWB SELLOW PD SELLOWP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSELLOWA SELLOW TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSELLOWB SELLOW PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSELHIGHA SELHIGHP TRIM3B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSELHIGHB SELHIGH PD SELHIGHP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSELHIGHA SELHIGH TRIM3B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSELHIGHB SELHIGH PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire load
 Cw_S1 S1 VSS 5f
 Cw_S2 S2 VSS 5f
 Cw_S3 S3 VSS 5f
-Cw_T00 T00 VSS 2f
+Cw_T00 T00 VSS 5f
 Cw_T01 T01 VSS 2f
 Cw_T02 T02 VSS 2f
 Cw_T03 T03 VSS 2f
@@ -117,7 +127,6 @@ Cw_T14 T14 VSS 2f
 Cw_T15 T15 VSS 2f
 Cw_FOOT FOOT VSS 3f
 Cw_CMID CMID VSS 5f
-Cw_CDIV CDIV VSS 5f
 Cw_PDB PDB VSS 3f
 Cw_TRIM0B TRIM0B VSS 3f
 Cw_TRIM1B TRIM1B VSS 3f
@@ -137,5 +146,9 @@ Cw_N2_2 N2_2 VSS 2f
 Cw_N2_3 N2_3 VSS 2f
 Cw_N3_0 N3_0 VSS 3f
 Cw_N3_1 N3_1 VSS 3f
+Cw_SELLOW SELLOW VSS 2f
+Cw_SELHIGH SELHIGH VSS 2f
+Cw_SELLOWP SELLOWP VSS 1f
+Cw_SELHIGHP SELHIGHP VSS 1f
 
 .ends neva_divider
