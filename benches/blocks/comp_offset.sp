@@ -29,12 +29,12 @@ xnload enload en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xpload enload en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cenload enload 0 5f
 
-.save v(vfb) v(en)
+.save v(vfb_src) v(en)
 .tran 10n 42u
 
-* trip points against VREF
-.meas tran vfb_up find v(vfb) when v(en)={vdd/2} fall=1
-.meas tran vfb_down find v(vfb) when v(en)={vdd/2} rise=1
+* Read the trip points at the source, because the restoring stage kicks the input pin as EN switches.
+.meas tran vfb_up find v(vfb_src) when v(en)={vdd/2} fall=1
+.meas tran vfb_down find v(vfb_src) when v(en)={vdd/2} rise=1
 .meas tran trip_up_mv param='(vfb_up-vref)*1000'
 .meas tran trip_down_mv param='(vfb_down-vref)*1000'
 .meas tran hyst_mv param='trip_up_mv-trip_down_mv'
