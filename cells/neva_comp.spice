@@ -11,6 +11,15 @@ XPPDB PDB PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XNPARK VFB PD VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, only holds 0.14 pF
 XPPARK VFB PDB VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Pull an open VREF pin low, so the comparator then reads the output as high and holds the pump off instead of
+* regulating to a floating reference. In power-down the stack clears the pin and the parked input; when running,
+* the sink costs 0.5 mV across the 10 kOhm source, which trim removes.
+XNVREFPDA VREF PD VREFPDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three 0.42/20 in series, below 1 uA
+XNVREFPDB VREFPDA PD VREFPDB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNVREFPDC VREFPDB PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNVREFSINKA VREF NBIAS VREFSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two 0.42/15 in series, about 50 nA like the hysteresis sink
+XNVREFSINKB VREFSINK NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * IBIAS diode behind its power-down switch
 XNIBSW IBIAS PDB NBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, opens the pin in power-down
 * The diode is four separate devices, not nf=4, because the kit's bin for a 1 um finger at l=8 gives a negative
@@ -28,8 +37,8 @@ XPBIASPARK PBIAS PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 
 * input stage
 XPTAIL TAIL PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ 4 uA, eight fingers of the diode
-XPINFB MIRROR VFB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 48 um2 for 2.5 mV sigma; own well at the tail
-XPINREF FIRST VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XPINFB MIRROR VFB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 96 um2, the offset row at 40 samples left no margin at 48; own well at the tail
+XPINREF FIRST VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 XNLOADA MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and strongly inverted, 0.9 mV of offset
 XNLOADB FIRST MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -65,7 +74,7 @@ XPSCHB RUNB RUN SCHP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 XPSCHF VSS RUNB SCHP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the lower threshold
 * Feed the restored edge back into the first stage, so that the decision regenerates past any kick from the
 * input pair, the hysteresis switches or the pump.
-XCREGEN FIRST RUNB sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest MIM, about 9 fF against 25 fF on FIRST
+XCREGEN FIRST RUNB sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest MIM, about 9 fF against 30 fF on FIRST
 XNRUNR RUNR RUNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRUNR RUNR RUNB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -99,6 +108,9 @@ Cw_CLAMPMID CLAMPMID VSS 1f
 Cw_RUN RUN VSS 2f
 Cw_RUNB RUNB VSS 2f
 Cw_RUNR RUNR VSS 1f
+Cw_VREFPDA VREFPDA VSS 1f
+Cw_VREFPDB VREFPDB VSS 1f
+Cw_VREFSINK VREFSINK VSS 1f
 Cw_SCHN SCHN VSS 1f
 Cw_SCHP SCHP VSS 1f
 Cw_NOBIAS NOBIAS VSS 2f
