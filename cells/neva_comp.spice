@@ -8,7 +8,7 @@ XPPDB PDB PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * park the input at VREF in power-down
 * The divider opens its mux in power-down, so the input gates hold VREF and put no charge on the string at release.
-XNPARK VFB PD VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, only holds 0.14 pF
+XNPARK VFB PD VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, only holds the 0.28 pF input
 XPPARK VFB PDB VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pull an open VREF pin low, so the comparator then reads the output as high and holds the pump off instead of

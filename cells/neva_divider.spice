@@ -34,9 +34,9 @@ XCTOPB CMID T00 sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 
 * C_bot returns to the foot, so the foot's step at power-down release divides as the string does. T00 also has
 * about 41 fF of its own to VSS (taps, mux, string ends), which no choice of C_bot can make right for both a VOUT
-* step and a foot step. C_bot splits the difference, which leaves the tap 0.5 % high just after release and
-* 1.3 % short on fast VOUT steps, both settling with the string. The caps are 1.5 times the first cut's for that.
-XCBOTA T00 FOOT sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10 $ 8.19 pF in all, 5.4 times C_top plus half of 6.4 times T00's own
+* step and a foot step. C_bot splits the difference, which leaves the tap about 0.5 % high just after release and
+* about 1.3 % short on fast VOUT steps, both settling with the string. The caps are 1.5 times the first cut's for that.
+XCBOTA T00 FOOT sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10 $ 8.19 pF in all, between 8.06 pF for VOUT steps and 8.32 pF for the foot step
 XCBOTB T00 FOOT sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10
 
 * foot switch and power-down foot clamp
@@ -96,7 +96,7 @@ XMUX4_0 N3_0 SELLOW TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 XMUX4_1 N3_1 SELHIGH TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SELLOW = not (TRIM3 or PD), SELHIGH = not (TRIM3B or PD)
-XPSELLOWA SELLOWP TRIM3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSELLOWA SELLOWP TRIM3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, sized as the trim inverters
 XPSELLOWB SELLOW PD SELLOWP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNSELLOWA SELLOW TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNSELLOWB SELLOW PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -26,8 +26,8 @@ Rtrim2 trim2_source trim2 1k
 Rtrim1 trim1_source trim1 1k
 Rtrim0 trim0_source trim0 1k
 
-* First pass: a 0.6 V ramp in 4 us at each code finds the rising and falling trip points. Second pass: 0.1 V
-* steps in 5 ns, centred on each trip point, up at 5 us and down at 9 us into each code.
+* The first pass ramps VOUT by 0.6 V in 4 us at each code to find the rising and falling trip points. The second
+* pass steps it by 0.1 V in 5 ns across each trip point, up at 5 us and down at 9 us into each code.
 Vramp ramp_source 0 pwl(
 + 0 {ramp_on*(nominal(0)-0.3)} 2u {ramp_on*(nominal(0)-0.3)} 6u {ramp_on*(nominal(0)+0.3)} 10u {ramp_on*(nominal(0)-0.3)}
 + 12u {ramp_on*(nominal(8)-0.3)} 14u {ramp_on*(nominal(8)-0.3)} 18u {ramp_on*(nominal(8)+0.3)} 22u {ramp_on*(nominal(8)-0.3)}
