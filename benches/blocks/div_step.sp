@@ -27,15 +27,16 @@ Rtrim1 trim1_source trim1 1k
 Rtrim0 trim0_source trim0 1k
 
 * The first pass ramps VOUT by 0.6 V in 4 us at each code to find the rising and falling trip points. The second
-* pass steps it by 0.1 V in 5 ns across each trip point, up at 5 us and down at 9 us into each code.
+* pass starts each code 0.3 V low, so EN is high, and then steps VOUT by 0.1 V in 5 ns across each trip point, up
+* at 5 us and down at 9 us into each code.
 Vramp ramp_source 0 pwl(
 + 0 {ramp_on*(nominal(0)-0.3)} 2u {ramp_on*(nominal(0)-0.3)} 6u {ramp_on*(nominal(0)+0.3)} 10u {ramp_on*(nominal(0)-0.3)}
 + 12u {ramp_on*(nominal(8)-0.3)} 14u {ramp_on*(nominal(8)-0.3)} 18u {ramp_on*(nominal(8)+0.3)} 22u {ramp_on*(nominal(8)-0.3)}
 + 24u {ramp_on*(nominal(15)-0.3)} 26u {ramp_on*(nominal(15)-0.3)} 30u {ramp_on*(nominal(15)+0.3)} 34u {ramp_on*(nominal(15)-0.3)})
 Vstep vout_source ramp_source pwl(
-+ 0 {up0-0.05} 5u {up0-0.05} 5.005u {up0+0.05} 7u {up0+0.05} 7.5u {down0+0.05} 9u {down0+0.05} 9.005u {down0-0.05}
-+ 12u {up8-0.05} 17u {up8-0.05} 17.005u {up8+0.05} 19u {up8+0.05} 19.5u {down8+0.05} 21u {down8+0.05} 21.005u {down8-0.05}
-+ 24u {up15-0.05} 29u {up15-0.05} 29.005u {up15+0.05} 31u {up15+0.05} 31.5u {down15+0.05} 33u {down15+0.05} 33.005u {down15-0.05})
++ 0 {(1-ramp_on)*(nominal(0)-0.3)} 2u {(1-ramp_on)*(nominal(0)-0.3)} 2.5u {(1-ramp_on)*(up0-0.05)} 5u {(1-ramp_on)*(up0-0.05)} 5.005u {(1-ramp_on)*(up0+0.05)} 7u {(1-ramp_on)*(up0+0.05)} 7.5u {(1-ramp_on)*(down0+0.05)} 9u {(1-ramp_on)*(down0+0.05)} 9.005u {(1-ramp_on)*(down0-0.05)}
++ 11.9u {(1-ramp_on)*(down0-0.05)} 12u {(1-ramp_on)*(nominal(8)-0.3)} 14u {(1-ramp_on)*(nominal(8)-0.3)} 14.5u {(1-ramp_on)*(up8-0.05)} 17u {(1-ramp_on)*(up8-0.05)} 17.005u {(1-ramp_on)*(up8+0.05)} 19u {(1-ramp_on)*(up8+0.05)} 19.5u {(1-ramp_on)*(down8+0.05)} 21u {(1-ramp_on)*(down8+0.05)} 21.005u {(1-ramp_on)*(down8-0.05)}
++ 23.9u {(1-ramp_on)*(down8-0.05)} 24u {(1-ramp_on)*(nominal(15)-0.3)} 26u {(1-ramp_on)*(nominal(15)-0.3)} 26.5u {(1-ramp_on)*(up15-0.05)} 29u {(1-ramp_on)*(up15-0.05)} 29.005u {(1-ramp_on)*(up15+0.05)} 31u {(1-ramp_on)*(up15+0.05)} 31.5u {(1-ramp_on)*(down15+0.05)} 33u {(1-ramp_on)*(down15+0.05)} 33.005u {(1-ramp_on)*(down15-0.05)})
 Rout vout_source vout 100
 Cload vout 0 20p
 
