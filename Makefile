@@ -4,7 +4,7 @@ CONFIG := signoff/neva_bias.toml
 CORNER ?= tt_3v3_27
 PYTHON ?= python3
 
-.PHONY: all build sizing typical test signoff blocks crossings clean
+.PHONY: all build sizing typical test signoff blocks crossings limit-cycle clean
 
 all: build test
 
@@ -26,8 +26,17 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+# crossing runs of each block's shortest bench, recorded in doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py --out doc/crossings.md
+
+# regulation limit cycle at the three corners, plotted to doc/limit_cycle.png
+limit-cycle:
+	signoff sim $(CONFIG) reg --corner tt_3v3_27,ss_3v0_m10,ff_3v6_70 -j 3
+	$(PYTHON) scripts/plot_limit_cycle.py --view extracted --out doc/limit_cycle.png
+
 # designers' block benches at one corner
-BLOCKS := clk_phases clk_driver stage_transfer ladder_open ladder_stress comp_offset comp_delay div_pd_release macro_no_bias macro_no_vref
+BLOCKS := clk_phases clk_driver stage_transfer ladder_open ladder_stress comp_offset comp_delay div_step macro_no_bias macro_no_vref
 blocks:
 	for bench in $(BLOCKS); do signoff sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; done
 
