@@ -11,7 +11,7 @@ xn1a d1 P1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=
 * drive PH1, sized for its edge and not for speed
 * wn = 2.5 um gives about 19 ns (10 to 90 %) into 4.75 pF at tt (sizing/tables/inverter_delay.csv).
 xp1b PH1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
-xn1b PH1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=1.25 as=1.25 pd=6 ps=6
+xn1b PH1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
 * drive the rail gates, phase 2
 xp2a d2 P2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -19,7 +19,7 @@ xn2a d2 P2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=
 
 * drive PH2
 xp2b PH2 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
-xn2b PH2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=1.25 as=1.25 pd=6 ps=6
+xn2b PH2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
 * estimated wire load
 cwp1 P1 VSS 1f

@@ -1,7 +1,7 @@
 * NEVA-BIAS Dickson ladder
 .subckt neva_ladder PH1 PH2 VDD VOUT VSS
 
-* Diodes, gate on the output side
+* diodes, gate on the output side
 * W = 4 holds V_T near 1.05 V at ss while alpha_T of a single-flyer node stays near 0.015
 XD1 n1 n1 VDD well1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD2 n2 n2 n1 well2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -10,26 +10,37 @@ XD4 n4 n4 n3 well4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XD5 n5 n5 n4 well5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD6 VOUT VOUT n5 well6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Bulk pairs, each well to the higher node of its stage
-* Narrow because they only charge their own well
-XA1 well1 n1 VDD well1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB1 well1 VDD n1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA2 well2 n2 n1 well2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB2 well2 n1 n2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA3 well3 n3 n2 well3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB3 well3 n2 n3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA4 well4 n4 n3 well4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB4 well4 n3 n4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA5 well5 n5 n4 well5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB5 well5 n4 n5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA6 well6 VOUT n5 well6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB6 well6 n5 VOUT well6 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bulk pairs, each well to the higher node of its stage
+* Twice the diode width, because the junctions of a wider pair couple the well more closely to both of its
+* nodes inside the pair's dead zone
+XA1 well1 n1 VDD well1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB1 well1 VDD n1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XA2 well2 n2 n1 well2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB2 well2 n1 n2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XA3 well3 n3 n2 well3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB3 well3 n2 n3 well3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XA4 well4 n4 n3 well4 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB4 well4 n3 n4 well4 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XA5 well5 n5 n4 well5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB5 well5 n4 n5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XA6 well6 VOUT n5 well6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB6 well6 n5 VOUT well6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Flyers of stages 1 and 2, 1.4 pF for start-up at ss
+* well bootstraps to PH1, 12.5 fF each
+* Every well has one node on PH1, and the first PH1 edge after power-down meets every pair with its two
+* nodes equal, where neither device of the pair conducts. The capacitor lifts the well with that node.
+XK1 well1 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XK2 well2 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XK3 well3 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XK4 well4 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XK5 well5 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XK6 well6 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
+* flyers of stages 1 and 2, 1.4 pF for start-up at ss
 XC1 n1 PH1 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 XC2 n2 PH2 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
-* Flyers of stages 3 to 5, series pairs of 2.8 pF
+* flyers of stages 3 to 5, series pairs of 2.8 pF
 * One MIM would see 5.1 to 7.3 V here at ff near 8.3 V, so each pair splits it with bottom plates downward.
 XC3T n3 mid3 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC3B mid3 PH1 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
@@ -38,7 +49,18 @@ XC4B mid4 PH2 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC5T n5 mid5 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC5B mid5 PH1 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 
-* Bottom plates to substrate
+* midpoint balance, one off pfet across each MIM of a pair
+* Each pfet has its gate, source and well on the higher plate, so both carry the same subthreshold
+* leakage when the midpoint sits halfway. That gives every midpoint a DC level and pulls stray charge
+* back over seconds, far slower than the pump moves it.
+XT3 mid3 n3 n3 n3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XL3 PH1 mid3 mid3 mid3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XT4 mid4 n4 n4 n4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XL4 PH2 mid4 mid4 mid4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XT5 mid5 n5 n5 n5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XL5 PH1 mid5 mid5 mid5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* bottom plates to substrate
 * The MIM model has no bottom-plate parasitic, so 5 % of each MIM is added here.
 Cbp1 PH1 VSS 70f
 Cbp2 PH2 VSS 70f
@@ -48,24 +70,26 @@ Cbp5 PH1 VSS 140f
 Cbp3m mid3 VSS 140f
 Cbp4m mid4 VSS 140f
 Cbp5m mid5 VSS 140f
+Cbpk PH1 VSS 4f
 
 * estimated wire load
+* The nodes of stages 3 to 5 and the midpoints include the n-well of their balance pfet.
 Cw_n1 n1 VSS 5f
 Cw_n2 n2 VSS 5f
-Cw_n3 n3 VSS 5f
-Cw_n4 n4 VSS 5f
-Cw_n5 n5 VSS 5f
-Cw_mid3 mid3 VSS 2f
-Cw_mid4 mid4 VSS 2f
-Cw_mid5 mid5 VSS 2f
+Cw_n3 n3 VSS 9f
+Cw_n4 n4 VSS 9f
+Cw_n5 n5 VSS 9f
+Cw_mid3 mid3 VSS 6f
+Cw_mid4 mid4 VSS 6f
+Cw_mid5 mid5 VSS 6f
 
 * estimated wire load
 * The well loads include the n-well to substrate junction, which the pfet model leaves out.
-Cw_well1 well1 VSS 8f
-Cw_well2 well2 VSS 8f
-Cw_well3 well3 VSS 8f
-Cw_well4 well4 VSS 8f
-Cw_well5 well5 VSS 8f
-Cw_well6 well6 VSS 8f
+Cw_well1 well1 VSS 14f
+Cw_well2 well2 VSS 14f
+Cw_well3 well3 VSS 14f
+Cw_well4 well4 VSS 14f
+Cw_well5 well5 VSS 14f
+Cw_well6 well6 VSS 14f
 
 .ends neva_ladder
