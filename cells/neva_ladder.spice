@@ -42,23 +42,15 @@ XC2 n2 PH2 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
 * flyers of stages 3 to 5, series pairs of 2.8 pF
 * One MIM would see 5.1 to 7.3 V here at ff near 8.3 V, so each pair splits it with bottom plates downward.
+* A midpoint has no DC path but the dielectric leakage of its two equal MIMs, which splits the pair evenly.
+* Its charge is that of power-up, with every plate at 0 V. A balance pfet was tried and removed, because the
+* pair's voltage reverses in the first cycles of start-up and forward-biases either pfet's drain into its well.
 XC3T n3 mid3 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC3B mid3 PH1 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC4T n4 mid4 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC4B mid4 PH2 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC5T n5 mid5 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC5B mid5 PH1 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
-
-* midpoint balance, one off pfet across each MIM of a pair
-* Each pfet has its gate, source and well on the higher plate, so both carry the same subthreshold
-* leakage when the midpoint sits halfway. That gives every midpoint a DC level and pulls stray charge
-* back over seconds, far slower than the pump moves it.
-XT3 mid3 n3 n3 n3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XL3 PH1 mid3 mid3 mid3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XT4 mid4 n4 n4 n4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XL4 PH2 mid4 mid4 mid4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XT5 mid5 n5 n5 n5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XL5 PH1 mid5 mid5 mid5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * bottom plates to substrate
 * The MIM model has no bottom-plate parasitic, so 5 % of each MIM is added here.
@@ -73,15 +65,14 @@ Cbp5m mid5 VSS 140f
 Cbpk PH1 VSS 4f
 
 * estimated wire load
-* The nodes of stages 3 to 5 and the midpoints include the n-well of their balance pfet.
 Cw_n1 n1 VSS 5f
 Cw_n2 n2 VSS 5f
-Cw_n3 n3 VSS 9f
-Cw_n4 n4 VSS 9f
-Cw_n5 n5 VSS 9f
-Cw_mid3 mid3 VSS 6f
-Cw_mid4 mid4 VSS 6f
-Cw_mid5 mid5 VSS 6f
+Cw_n3 n3 VSS 5f
+Cw_n4 n4 VSS 5f
+Cw_n5 n5 VSS 5f
+Cw_mid3 mid3 VSS 2f
+Cw_mid4 mid4 VSS 2f
+Cw_mid5 mid5 VSS 2f
 
 * estimated wire load
 * The well loads include the n-well to substrate junction, which the pfet model leaves out.

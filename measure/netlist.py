@@ -4,7 +4,7 @@ import re
 
 from measure.waveform import MeasureError
 
-MOS = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$")
+MOS = re.compile(r"sky130_fd_pr__([np])fet_g5v0d10v5$")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$")
 
 
@@ -51,7 +51,8 @@ def read_subcircuits(text):
 def flatten(text, top_instance):
     """MOS and MIM devices below one top-level X line, with ngspice's hierarchical node names.
 
-    Returns a list of (path, kind, nodes): kind "mos" with nodes (d, g, s, b), kind "mim" with (c0, c1).
+    Returns a list of (path, kind, nodes): kind "nmos" or "pmos" with nodes (d, g, s, b), kind "mim" with
+    (c0, c1), the top plate first.
     """
     subcircuits = read_subcircuits(text)
     tops = [fields for fields in (instance_fields(line) for line in logical_lines(text)
@@ -74,8 +75,9 @@ def flatten(text, top_instance):
         for name, nodes, child in cell["instances"]:
             local = [net(node) for node in nodes]
             where = f"{path}.{name}"
-            if MOS.match(child):
-                devices.append((where, "mos", tuple(local[:4])))
+            mos = MOS.match(child)
+            if mos:
+                devices.append((where, f"{mos.group(1)}mos", tuple(local[:4])))
             elif MIM.match(child):
                 devices.append((where, "mim", tuple(local[:2])))
             elif child.startswith("sky130_fd_pr__"):
@@ -94,7 +96,7 @@ def stress_pairs(devices):
     """Node pairs whose voltage each device must withstand."""
     pairs = []
     for path, kind, nodes in devices:
-        if kind == "mos":
+        if kind != "mim":
             drain, gate, source, bulk = nodes
             pairs += [(f"{path}:gs", gate, source), (f"{path}:gd", gate, drain), (f"{path}:gb", gate, bulk)]
         else:
@@ -102,14 +104,35 @@ def stress_pairs(devices):
     return pairs
 
 
+def well_junctions(devices):
+    """p+ terminals of each pfet with the well they sit in, as (name, p+ node, well).
+
+    A terminal tied to its own well is left out.
+    """
+    junctions = []
+    for path, kind, nodes in devices:
+        if kind != "pmos":
+            continue
+        drain, _, source, well = nodes
+        for label, node in (("d", drain), ("s", source)):
+            if node != well:
+                junctions.append((f"{path}:{label}", node, well))
+    return junctions
+
+
 def series_midpoints(devices):
-    """Nets joined only to plates of exactly two MIMs, with the far plates of each."""
-    plates = {}
-    others = set()
+    """Nets that are the bottom plate of exactly one MIM and the top plate of exactly one other, and of no
+    third, mapped to (top, bottom): the far plates of the upper and the lower MIM.
+    """
+    tops, bottoms = {}, {}
     for path, kind, nodes in devices:
         if kind == "mim":
-            for node, far in ((nodes[0], nodes[1]), (nodes[1], nodes[0])):
-                plates.setdefault(node, []).append(far)
-        else:
-            others.update(nodes)
-    return {node: tuple(far) for node, far in plates.items() if len(far) == 2 and node not in others}
+            top, bottom = nodes
+            bottoms.setdefault(bottom, []).append(top)
+            tops.setdefault(top, []).append(bottom)
+    midpoints = {}
+    for node, uppers in bottoms.items():
+        lowers = tops.get(node, [])
+        if len(uppers) == 1 and len(lowers) == 1 and uppers[0] != lowers[0]:
+            midpoints[node] = (uppers[0], lowers[0])
+    return midpoints
