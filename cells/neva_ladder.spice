@@ -11,8 +11,8 @@ XD5 n5 n5 n4 well5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XD6 VOUT VOUT n5 well6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bulk pairs, each well to the higher node of its stage
-* Twice the diode width, because the junctions of a wider pair couple the well more closely to both of its
-* nodes inside the pair's dead zone
+* Twice the diode width, because the junctions of a wider pair tie the well more closely to both of its nodes
+* inside the pair's dead zone.
 XA1 well1 n1 VDD well1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XB1 well1 VDD n1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XA2 well2 n2 n1 well2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -25,16 +25,6 @@ XA5 well5 n5 n4 well5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=
 XB5 well5 n4 n5 well5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XA6 well6 VOUT n5 well6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XB6 well6 n5 VOUT well6 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* well bootstraps to PH1, 12.5 fF each
-* Every well has one node on PH1, and the first PH1 edge after power-down meets every pair with its two
-* nodes equal, where neither device of the pair conducts. The capacitor lifts the well with that node.
-XK1 well1 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XK2 well2 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XK3 well3 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XK4 well4 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XK5 well5 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XK6 well6 PH1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * flyers of stages 1 and 2, 1.4 pF for start-up at ss
 XC1 n1 PH1 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
@@ -62,7 +52,6 @@ Cbp5 PH1 VSS 140f
 Cbp3m mid3 VSS 140f
 Cbp4m mid4 VSS 140f
 Cbp5m mid5 VSS 140f
-Cbpk PH1 VSS 4f
 
 * estimated wire load
 Cw_n1 n1 VSS 5f

@@ -3,9 +3,9 @@
 * Diode with its bulk pair, as drawn in neva_ladder
 .subckt stage_diode LO HI VSS
 XD HI HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA well HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_well well VSS 8f
+XA well HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cw_well well VSS 14f
 .ends stage_diode
 
 * One stage between two fixture diodes, with its own clock generator and driver
