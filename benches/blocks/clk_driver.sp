@@ -38,7 +38,7 @@ rload vout 0 4meg
 
 .control
 tran 0.1n 3.2u 0 0.2n
-let volts = mean(v(vdd_drv))
+let volts = vecmax(v(vdd_drv))
 let low = 0.1*volts
 let high = 0.9*volts
 

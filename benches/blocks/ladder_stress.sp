@@ -27,9 +27,9 @@ CL vout 0 20p
 RL vout 0 4meg
 BCLAMP vout 0 I='v(vout) > vclamp ? (v(vout)-vclamp)/1k : 0'
 
-* A second ladder with every pair midpoint started 1 V high
-* A bench source holds the midpoints at 1 V through the start of the ramp and lets go at 0.2 us, because
-* ngspice drops .ic on the midpoints when their missing DC path fails the operating point.
+* A second ladder with every pair midpoint started 1 V above the mean of its plates
+* Bench sources hold each midpoint there through the supply ramp and let go 0.1 us before release, because
+* ngspice drops .ic on a node without a DC path, and a fixed level would drag the stage node with it.
 XGEN2 clk pd en q1 q2 vdd 0 neva_clkgen
 XDRV2 q1 q2 qh1 qh2 vdd 0 neva_clkdrv
 Cw_qh1 qh1 0 30f
@@ -38,11 +38,13 @@ XOFF qh1 qh2 vdd wout 0 neva_ladder
 CL2 wout 0 20p
 RL2 wout 0 4meg
 BCLAMP2 wout 0 I='v(wout) > vclamp ? (v(wout)-vclamp)/1k : 0'
-VSET set 0 {offset}
-VLET let 0 PWL(0 1 0.2u 1 0.202u 0)
-SSET3 xoff.mid3 set let 0 hold_switch
-SSET4 xoff.mid4 set let 0 hold_switch
-SSET5 xoff.mid5 set let 0 hold_switch
+BSET3 set3 0 V='(v(xoff.n3)+v(qh1))/2+offset'
+BSET4 set4 0 V='(v(xoff.n4)+v(qh2))/2+offset'
+BSET5 set5 0 V='(v(xoff.n5)+v(qh1))/2+offset'
+VLET let 0 PWL(0 1 {tstart-0.1u} 1 {tstart-0.098u} 0)
+SSET3 xoff.mid3 set3 let 0 hold_switch
+SSET4 xoff.mid4 set4 let 0 hold_switch
+SSET5 xoff.mid5 set5 let 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
 .save v(vdd) v(vout) v(ph1) v(ph2) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5)
@@ -97,12 +99,12 @@ SSET5 xoff.mid5 set let 0 hold_switch
 .meas tran off3_start_v find par('v(xoff.mid3)-(v(xoff.n3)+v(qh1))/2') at={tstart}
 .meas tran off5_start_v find par('v(xoff.mid5)-(v(xoff.n5)+v(qh1))/2') at={tstart}
 .meas tran off5_end_v find par('v(xoff.mid5)-(v(xoff.n5)+v(qh1))/2') at={tstop-2.5n}
-.meas tran oup3 max par('v(xoff.n3)-v(xoff.mid3)') from=0.3u
-.meas tran odn3 max par('v(xoff.mid3)-v(qh1)') from=0.3u
-.meas tran oup4 max par('v(xoff.n4)-v(xoff.mid4)') from=0.3u
-.meas tran odn4 max par('v(xoff.mid4)-v(qh2)') from=0.3u
-.meas tran oup5 max par('v(xoff.n5)-v(xoff.mid5)') from=0.3u
-.meas tran odn5 max par('v(xoff.mid5)-v(qh1)') from=0.3u
+.meas tran oup3 max par('v(xoff.n3)-v(xoff.mid3)') from={tstart}
+.meas tran odn3 max par('v(xoff.mid3)-v(qh1)') from={tstart}
+.meas tran oup4 max par('v(xoff.n4)-v(xoff.mid4)') from={tstart}
+.meas tran odn4 max par('v(xoff.mid4)-v(qh2)') from={tstart}
+.meas tran oup5 max par('v(xoff.n5)-v(xoff.mid5)') from={tstart}
+.meas tran odn5 max par('v(xoff.mid5)-v(qh1)') from={tstart}
 .meas tran vmim_offset_max_v param='max(max(max(oup3,odn3),max(oup4,odn4)),max(oup5,odn5))'
 .meas tran vout_offset_end_v find v(wout) at={tstop-2.5n}
 
