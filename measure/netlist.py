@@ -121,18 +121,20 @@ def well_junctions(devices):
 
 
 def series_midpoints(devices):
-    """Nets that are the bottom plate of exactly one MIM and the top plate of exactly one other, and of no
-    third, mapped to (top, bottom): the far plates of the upper and the lower MIM.
+    """Nets joined only to the bottom plate of one MIM and the top plate of another, mapped to (top, bottom):
+    the far plates of the upper and the lower MIM.
     """
-    tops, bottoms = {}, {}
+    tops, bottoms, others = {}, {}, set()
     for path, kind, nodes in devices:
         if kind == "mim":
             top, bottom = nodes
             bottoms.setdefault(bottom, []).append(top)
             tops.setdefault(top, []).append(bottom)
+        else:
+            others.update(nodes)
     midpoints = {}
     for node, uppers in bottoms.items():
         lowers = tops.get(node, [])
-        if len(uppers) == 1 and len(lowers) == 1 and uppers[0] != lowers[0]:
+        if len(uppers) == 1 and len(lowers) == 1 and uppers[0] != lowers[0] and node not in others:
             midpoints[node] = (uppers[0], lowers[0])
     return midpoints
