@@ -1,15 +1,18 @@
-* neva_clkdrv slew-limited phase drivers
+* neva_clkdrv phase drivers
 
 .subckt neva_clkdrv P1 P2 PH1 PH2 VDD VSS
 
 * drive the rail gates, phase 1
-* This stage switches in under 1 ns against a rail edge of 15 to 25 ns, so the last stage's device
-* that turns off still has almost no voltage across it and no crowbar current flows.
+* Small, because the rail pair's gates are only about 25 fF and P1 also feeds the generator's delay line
 xp1a d1 P1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xn1a d1 P1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* drive PH1, sized for its edge and not for speed
-* wn = 2.5 um gives about 19 ns (10 to 90 %) into 4.75 pF at tt (sizing/tables/inverter_delay.csv).
+* drive PH1
+* The pfet sets the rise. Into the ladder in start-up (clk_driver) PH1 rises in 12.9 ns (10 to 90 %) at tt,
+* 14.5 ns at ss and 11.6 ns at ff, and falls in 1.0 ns at every corner.
+* The nfet is wide so that it holds the low rail while the other rail pumps charge through the diodes. The
+* low rail then stays below 5.4 % of VDD (ff) and undershoots VSS by at most 0.17 V (ff); with 2.5 um it
+* rebounded to 24 % of VDD at tt.
 xp1b PH1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 xn1b PH1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
@@ -18,6 +21,8 @@ xp2a d2 P2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=
 xn2a d2 P2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * drive PH2
+* PH2 carries two flyers to PH1's three, so it rises faster (8.2 ns at tt, 9.4 ns at ss, 7.3 ns at ff)
+* and falls in 0.6 to 0.7 ns.
 xp2b PH2 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 xn2b PH2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
