@@ -28,7 +28,7 @@ SEQUENCE = """
 {tran}
 """
 
-# Force 50 ps steps only where gate_oxide is judged; the sources' breakpoints pin every edge elsewhere.
+# Force 50 ps steps only at ff, where gate_oxide is judged. Elsewhere the sources' breakpoints pin every edge.
 FINE = ".tran 50p 28u 0 50p"
 ADAPTIVE = ".tran 1n 28u"
 
