@@ -52,9 +52,10 @@ def main():
 
     with open(corner.netlist) as handle:
         netlist = handle.read()
+    levels = corner.levels_above(LEVELS)
     macro = ""
-    for level in LEVELS:
-        with open(os.path.join(ROOT, "cells", f"{level}.spice")) as handle:
+    for line in levels.splitlines():
+        with open(line.split(maxsplit=1)[1]) as handle:
             macro += handle.read()
     with open(os.path.join(ROOT, "benches", "lib", "macro_sources.spice")) as handle:
         sources = handle.read()
@@ -77,15 +78,13 @@ def main():
         "NEVA-BIAS oxide, flyer and well stress",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        *[f".include {ROOT}/cells/{level}.spice" for level in LEVELS],
+        levels,
         SEQUENCE.format(root=ROOT, release=f"{RELEASE:g}", tran=tran),
         ".save " + " ".join(f"v({node})" for node in nodes),
         ".save " + " ".join(stress.current_vector(name) for name in charged),
         stress.control(pairs, midpoints, junctions, charged, f"{RELEASE:g}", RECORD),
         ".end",
     ])
-    # Point the shared bench sources at this checkout, as the sign-off does for a deck
-    os.environ.setdefault("ROOT", ROOT)
     output = run(deck, "stress", corner.folder)
 
     # Gate and MIM peaks
