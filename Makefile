@@ -4,15 +4,21 @@ CONFIG := signoff/neva_bias.toml
 CORNER ?= tt_3v3_27
 PYTHON ?= python3
 
-.PHONY: all build sizing typical test signoff blocks crossings clean
+.PHONY: all build sizing layout typical test signoff blocks crossings clean
 
 all: build test
 
-build: sizing
+build: sizing layout
 
 sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay_table.py
+
+# drawn core, and leaf copies without ideal capacitors for its LVS
+layout:
+	$(PYTHON) layout/neva_core.py --out build/gds/neva_core.gds
+	mkdir -p build/lvs
+	for cell in neva_clkdrv neva_ladder; do grep -v -i '^c' cells/$$cell.spice > build/lvs/$$cell.spice; done
 
 # start-up and regulation at typical, figures printed and a plot written
 typical:
