@@ -5,28 +5,27 @@ from pathlib import Path
 
 import gdstk
 
-# Device table
-# Widths follow cells/neva_clkdrv.spice and cells/neva_ladder.spice, every gate is 0.5 um long.
+# Devices of the driver and ladder netlists
 GATE_LENGTH = 0.5
 DRIVER_PMOS = [  # (drain, gate, source, w)
-    ("d1", "P1", "VDD", 1.0),
-    ("PH1", "d1", "VDD", 6.0),
+    ("d1", "P1", "VDD", 1.0),  # rail gate, switches in under 1 ns
+    ("PH1", "d1", "VDD", 6.0),  # rail edge of about 19 ns
     ("d2", "P2", "VDD", 1.0),
     ("PH2", "d2", "VDD", 6.0),
 ]
 DRIVER_NMOS = [
-    ("d1", "P1", "VSS", 0.42),
-    ("PH1", "d1", "VSS", 2.5),
+    ("d1", "P1", "VSS", 0.42),  # rail gate, switches in under 1 ns
+    ("PH1", "d1", "VSS", 2.5),  # about 19 ns into 4.75 pF at tt
     ("d2", "P2", "VSS", 0.42),
     ("PH2", "d2", "VSS", 2.5),
 ]
-DIODE_WIDTH = 4.0
-BULK_WIDTH = 1.0
+DIODE_WIDTH = 4.0  # V_T near 1.05 V at ss
+BULK_WIDTH = 1.0  # charges only its own well
 STAGES = 6
 
-# Flyer table
-# Each flyer is drawn as parallel units of one size, so a 37.2 um square is two 26.3 um units.
-UNIT = 26.3
+# Flyers as parallel units of one size
+# LVS compares MIM area after parallel merging, so a 37.2 um square flyer is drawn as two 26.3 um units.
+UNIT = 26.3  # 1.4 pF, a single-flyer stage
 FLYERS = [  # (name, top plate, bottom plate, units)
     ("C1", "n1", "PH1", 1),
     ("C2", "n2", "PH2", 1),
@@ -46,7 +45,7 @@ LAYERS = {
 }
 LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# Cut rules: (size, spacing, lower enclosure, upper enclosure)
+# Cut size, spacing and metal enclosures
 CUTS = {
     "mcon": (0.17, 0.19, 0.0, 0.06),
     "via1": (0.15, 0.17, 0.085, 0.085),
@@ -244,7 +243,7 @@ class Block:
         self.box = self.ring_boxes["p"]
         d.rect("hvi", self.box[0] - 0.3, self.box[1] - 0.3, self.box[2] + 0.3, self.box[3] + 0.3)
 
-        # Tracks across the block, out to the rings they tie to
+        # Run tracks out to the rings they tie to
         self.track_x = {}
         for net, y in self.track_y.items():
             ties = [tap_type for tap_type in self.ring_boxes if ring_nets.get(tap_type) == net]
@@ -259,7 +258,7 @@ class Block:
                         d.rect("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
                         d.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
-    def drop(self, net, x, y_end, end_layer=None):
+    def drop(self, net, x, y_end):
         """An m3 vertical from a track at x to y_end, with a via2 on the track."""
         y = self.track_y[net]
         low, high = self.track_x[net]
@@ -271,7 +270,7 @@ class Block:
 def draw(out):
     d = Drawing()
 
-    # Phase drivers, nmos below pmos
+    # Draw the drivers, nmos below pmos
     driver_nets_n = ["VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"]
     driver_nets_p = ["VDD", "VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"]
     nchains = [([drain, source], [gate], w) for drain, gate, source, w in DRIVER_NMOS]
@@ -279,10 +278,11 @@ def draw(out):
     nblock = Block(d, "n", nchains, driver_nets_n, 1.48, 14.5, ring_nets={"p": "VSS"})
     pblock = Block(d, "p", pchains, driver_nets_p, 0.0, nblock.box[3] + 9.5, ring_nets={"n": "VDD", "p": "VSS"})
 
+    # Cover both driver blocks with one thick-oxide marker
     d.rect("hvi", min(nblock.box[0], pblock.box[0]) - 0.3, nblock.box[1] - 0.3,
            max(nblock.box[2], pblock.box[2]) + 0.3, pblock.box[3] + 0.3)
 
-    # Rails of the two phases
+    # Lay the phase rails under the flyer row
     drop_x = {net: max(nblock.box[2], pblock.box[2]) + 1.5 + index * 1.2
               for index, net in enumerate(["VSS", "VDD", "d1", "P1", "PH1", "d2", "P2", "PH2"])}
     rail_y = {"PH2": (0.0, 3.0), "PH1": (4.0, 7.0)}
@@ -293,7 +293,7 @@ def draw(out):
     for net, (low, high) in rail_y.items():
         d.rect("met2", drop_x[net] - 0.3, low, row_x1, high)
 
-    # Driver verticals
+    # Join the driver blocks and feed the rails
     for net in ["d1", "P1", "PH1", "d2", "P2", "PH2"]:
         top = pblock.track_y[net]
         bottom = nblock.track_y[net]
@@ -308,7 +308,7 @@ def draw(out):
     for net in ("P1", "P2"):
         d.label("met3", net, drop_x[net], (nblock.track_y[net] + pblock.track_y[net]) / 2)
 
-    # Flyer row
+    # Place the flyer units in one row
     row_y0 = 13.0
     row_y1 = row_y0 + UNIT
     mid_y = (8.5, 10.5)
@@ -322,7 +322,7 @@ def draw(out):
         d.cuts("via3", x + 0.14, row_y0 + 0.14, x + UNIT - 0.14, row_y1 - 0.14, pitch=0.8)
         d.rect("met4", x + 0.1, row_y0 + 0.1, x + UNIT - 0.1, row_y1 - 0.1)
 
-        # Bottom plate down to its rail or midpoint
+        # Strap the bottom plate to its rail or midpoint
         center = x + UNIT / 2
         if bottom in rail_y:
             low, high = rail_y[bottom]
@@ -333,7 +333,7 @@ def draw(out):
             d.cuts("via3", x + 1.0, mid_y[0], x + 1.0 + tab, mid_y[1])
             mids.setdefault(bottom, []).append((x + 1.0, x + 1.0 + tab))
 
-        # Top plate up to its node, or down to the midpoint
+        # Collect top plates of nodes and midpoints
         if top.startswith("mid"):
             d.rect("met4", x + UNIT - 1.0 - tab, mid_y[0], x + UNIT - 1.0, row_y0 + 0.1)
             mids.setdefault(top, []).append((x + UNIT - 1.0 - tab, x + UNIT - 1.0))
@@ -342,7 +342,7 @@ def draw(out):
     for net, spans in mids.items():
         d.rect("met4", min(a for a, _ in spans), mid_y[0], max(b for _, b in spans), mid_y[1])
 
-    # Stages, each in a well of its own, sharing the outer guard rings
+    # Place the stages in wells of their own, sharing outer rings
     node_names = ["VSS", "VDD"] + [f"n{k}" for k in range(1, STAGES)]
     node_y = {net: row_y1 + 4.0 + index * 1.5 for index, net in enumerate(node_names)}
     stage_y0 = node_y[node_names[-1]] + 6.0
@@ -354,13 +354,12 @@ def draw(out):
         well = f"well{k}"
         chains = [([high, low], [high], DIODE_WIDTH), ([low, well, high], [high, low], BULK_WIDTH)]
         block = Block(d, "p", chains, [well, low, high], cursor + 2.15, stage_y0, ring_nets={"n": well})
-        move = cursor - block.box[0]
-        if abs(move) > 1e-6:
+        if abs(cursor - block.box[0]) > 1e-6:
             raise RuntimeError("stage cells must abut on their p-tap rings")
         stages.append((block, low, high))
         cursor = block.box[2] - 0.29
 
-    # Node tracks and the drops that reach them
+    # Drop the stage nodes to their tracks
     reach = {net: [] for net in node_names}
     for block, low, high in stages:
         inner = block.ring_boxes["n"]
@@ -372,7 +371,8 @@ def draw(out):
         else:
             block.drop(high, inner[2] - 0.8, node_y[high])
             reach[high].append(inner[2] - 0.8)
-    # Supplies from the drivers to the stage row
+
+    # Bring the supplies over from the drivers
     vss_x = stages[0][0].box[0] + 0.145
     d.via("met1", "met2", vss_x - 0.145, stage_y0 - 0.3, vss_x + 0.3, stage_y0 + 0.3)
     d.rect("met2", vss_x - 0.145, stage_y0 - 0.3, vss_x + 1.2, stage_y0 + 0.3)
@@ -386,7 +386,8 @@ def draw(out):
             nblock.drop(net, x, pblock.track_y[net])
         reach[net].append(x)
         d.label("met3", net, x, node_y[net] - 1.0)
-    # Top plates up to their nodes, clear of the stage drops
+
+    # Raise the top plates to their tracks, clear of the stage drops
     taken = [x for xs in reach.values() for x in xs]
     for net, lefts in tops.items():
         for left in lefts:
@@ -399,12 +400,14 @@ def draw(out):
             d.rect("met3", x - 0.3, row_y1 + 1.5, x + 0.3, node_y[net] + 0.3)
             reach[net].append(x)
 
+    # Run the node tracks
     for net, xs in reach.items():
         y = node_y[net]
         d.rect("met4", min(xs) - 0.3, y - 0.5, max(xs) + 0.3, y + 0.5)
         for x in xs:
             d.cuts("via3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
+    # Write the cell
     out.parent.mkdir(parents=True, exist_ok=True)
     (x0, y0), (x1, y1) = d.write(str(out), "neva_core")
     print(f"neva_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(d.shapes)} shapes, written to {out}")
