@@ -1,6 +1,7 @@
 # NEVA-BIAS pump core layout
 
 import argparse
+import math
 from pathlib import Path
 
 import gdstk
@@ -15,13 +16,27 @@ DRIVER_PMOS = [  # (drain, gate, source, w)
 ]
 DRIVER_NMOS = [
     ("d1", "P1", "VSS", 0.42),  # rail gate, switches in under 1 ns
-    ("PH1", "d1", "VSS", 2.5),  # about 19 ns into 4.75 pF at tt
+    ("PH1", "d1", "VSS", 10.0),  # strong pull-down of the rail
     ("d2", "P2", "VSS", 0.42),
-    ("PH2", "d2", "VSS", 2.5),
+    ("PH2", "d2", "VSS", 10.0),
 ]
 DIODE_WIDTH = 4.0  # V_T near 1.05 V at ss
-BULK_WIDTH = 1.0  # charges only its own well
+BULK_WIDTH = 8.0  # couples the well to both nodes in the dead zone
 STAGES = 6
+
+# Well bootstraps, top plate on the well: (stage, bottom plate)
+BOOTSTRAP = 2.5  # 12.5 fF, lifts the well with its PH1 node
+BOOTSTRAPS = [(k, "PH1") for k in range(1, STAGES + 1)]
+
+# Midpoint balance pfets, gate and well on the source: (drain, source, w, l)
+BALANCE = [
+    ("mid3", "n3", 0.42, 4.0),  # subthreshold leak only, long and narrow
+    ("PH1", "mid3", 0.42, 4.0),
+    ("mid4", "n4", 0.42, 4.0),
+    ("PH2", "mid4", 0.42, 4.0),
+    ("mid5", "n5", 0.42, 4.0),
+    ("PH1", "mid5", 0.42, 4.0),
+]
 
 # Flyers as parallel units of one size
 # LVS compares MIM area after parallel merging, so a 37.2 um square flyer is drawn as two 26.3 um units.
@@ -126,18 +141,18 @@ class Block:
         self.y0 = y0
         cursor = x0
         self.diffs = []
-        for columns, gates, width in chains:
-            cursor = self.chain(cursor, columns, gates, width) + CHAIN_GAP
+        for columns, gates, width, length in chains:
+            cursor = self.chain(cursor, columns, gates, width, length) + CHAIN_GAP
         self.diff_x0 = x0
         self.diff_x1 = cursor - CHAIN_GAP
-        self.diff_y1 = y0 + max(width for _, _, width in chains)
+        self.diff_y1 = y0 + max(chain[2] for chain in chains)
         self.track_y = {net: y0 - 1.0 - index * TRACK_PITCH for index, net in enumerate(nets)}
         self.route()
         self.rings(well, ring_nets or {})
 
-    def chain(self, x0, columns, gates, width):
+    def chain(self, x0, columns, gates, width, length):
         d, y0 = self.d, self.y0
-        x1 = x0 + 0.29 * len(columns) + GATE_LENGTH * len(gates)
+        x1 = x0 + 0.29 * len(columns) + length * len(gates)
         d.rect("diff", x0, y0, x1, y0 + width)
         self.diffs.append((x0, y0, x1, y0 + width))
 
@@ -150,7 +165,7 @@ class Block:
         li_low = min(first - 0.08, mcon_first, y0 + width / 2 - 0.18)
         li_high = max(first + (count - 1) * 0.34 + 0.25, mcon_top, y0 + width / 2 + 0.18)
         for index, net in enumerate(columns):
-            center = x0 + 0.145 + index * (0.29 + GATE_LENGTH)
+            center = x0 + 0.145 + index * (0.29 + length)
             for j in range(count):
                 d.rect("licon", center - 0.085, first + j * 0.34, center + 0.085, first + j * 0.34 + 0.17)
             d.rect("li", center - 0.085, li_low, center + 0.085, li_high)
@@ -158,13 +173,13 @@ class Block:
                 d.rect("mcon", center - 0.085, mcon_first + j * 0.36, center + 0.085, mcon_first + j * 0.36 + 0.17)
             self.strips.append((center, net, mcon_top + 0.06))
             if index < len(gates):
-                self.gate(center + 0.145, gates[index], width)
+                self.gate(center + 0.145, gates[index], width, length)
         return x1
 
-    def gate(self, left, net, width):
+    def gate(self, left, net, width, length):
         d, y0 = self.d, self.y0
-        center = left + GATE_LENGTH / 2
-        d.rect("poly", left, y0 - 0.53, left + GATE_LENGTH, y0 + width + 0.2)
+        center = left + length / 2
+        d.rect("poly", left, y0 - 0.53, left + length, y0 + width + 0.2)
 
         # Contact the gate below the diffusion
         d.rect("licon", center - 0.085, y0 - 0.45, center + 0.085, y0 - 0.28)
@@ -215,10 +230,11 @@ class Block:
     def along(self, axis, low, high, middle):
         """licon and mcon in a line along a ring side."""
         d = self.d
-        count = int((high - low - 0.17) / 0.5 + 1e-9) + 1
-        start = (low + high - (count - 1) * 0.5 - 0.17) / 2
-        for i in range(count):
-            a = start + i * 0.5
+        # Keep cuts on a 0.5 um grid of the cell, so rings that share a side share their cuts.
+        first = math.ceil(low / 0.5 - 1e-9)
+        last = math.floor((high - 0.17) / 0.5 + 1e-9)
+        for i in range(first, last + 1):
+            a = i * 0.5
             for cut in ("licon", "mcon"):
                 if axis == "x":
                     d.rect(cut, a, middle - 0.085, a + 0.17, middle + 0.085)
@@ -273,8 +289,8 @@ def draw(out):
     # Draw the drivers, nmos below pmos
     driver_nets_n = ["VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"]
     driver_nets_p = ["VDD", "VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"]
-    nchains = [([drain, source], [gate], w) for drain, gate, source, w in DRIVER_NMOS]
-    pchains = [([drain, source], [gate], w) for drain, gate, source, w in DRIVER_PMOS]
+    nchains = [([drain, source], [gate], w, GATE_LENGTH) for drain, gate, source, w in DRIVER_NMOS]
+    pchains = [([drain, source], [gate], w, GATE_LENGTH) for drain, gate, source, w in DRIVER_PMOS]
     nblock = Block(d, "n", nchains, driver_nets_n, 1.48, 14.5, ring_nets={"p": "VSS"})
     pblock = Block(d, "p", pchains, driver_nets_p, 0.0, nblock.box[3] + 9.5, ring_nets={"n": "VDD", "p": "VSS"})
 
@@ -287,7 +303,9 @@ def draw(out):
               for index, net in enumerate(["VSS", "VDD", "d1", "P1", "PH1", "d2", "P2", "PH2"])}
     rail_y = {"PH2": (0.0, 3.0), "PH1": (4.0, 7.0)}
     row_x0 = drop_x["PH2"] + 4.0
-    pitch = UNIT + 0.28 + 1.6
+    # A 3.2 um gap between units lets a midpoint riser pass 1.3 um clear of both bottom plates.
+    gap = 3.2 if BALANCE else 1.6
+    pitch = UNIT + 0.28 + gap
     units = [(name, top, bottom) for name, top, bottom, count in FLYERS for _ in range(count)]
     row_x1 = row_x0 + len(units) * pitch
     for net, (low, high) in rail_y.items():
@@ -343,7 +361,8 @@ def draw(out):
         d.rect("met4", min(a for a, _ in spans), mid_y[0], max(b for _, b in spans), mid_y[1])
 
     # Place the stages in wells of their own, sharing outer rings
-    node_names = ["VSS", "VDD"] + [f"n{k}" for k in range(1, STAGES)]
+    mid_names = sorted({net for device in BALANCE for net in device[:2] if net.startswith("mid")})
+    node_names = ["VSS", "VDD"] + [f"n{k}" for k in range(1, STAGES)] + mid_names
     node_y = {net: row_y1 + 4.0 + index * 1.5 for index, net in enumerate(node_names)}
     stage_y0 = node_y[node_names[-1]] + 6.0
     cursor = row_x0
@@ -352,12 +371,23 @@ def draw(out):
         low = "VDD" if k == 1 else f"n{k - 1}"
         high = "VOUT" if k == STAGES else f"n{k}"
         well = f"well{k}"
-        chains = [([high, low], [high], DIODE_WIDTH), ([low, well, high], [high, low], BULK_WIDTH)]
+        chains = [([high, low], [high], DIODE_WIDTH, GATE_LENGTH), ([low, well, high], [high, low], BULK_WIDTH, GATE_LENGTH)]
         block = Block(d, "p", chains, [well, low, high], cursor + 2.15, stage_y0, ring_nets={"n": well})
         if abs(cursor - block.box[0]) > 1e-6:
             raise RuntimeError("stage cells must abut on their p-tap rings")
         stages.append((block, low, high))
         cursor = block.box[2] - 0.29
+
+    # Place the balance pfets after the stages, each in a well of its own
+    balances = []
+    for drain, source, width, length in BALANCE:
+        chains = [([drain, source], [source], width, length)]
+        block = Block(d, "p", chains, [source, drain], cursor + 2.15, stage_y0, ring_nets={"n": source})
+        balances.append((block, source, drain))
+        cursor = block.box[2] - 0.29
+    top = max(block.box[3] for block, _, _ in stages + balances)
+    line_y = {"PH2": (top + 1.0, top + 2.0), "PH1": (top + 2.5, top + 3.5)}
+    feeds = {net: [] for net in line_y}
 
     # Drop the stage nodes to their tracks
     reach = {net: [] for net in node_names}
@@ -371,6 +401,67 @@ def draw(out):
         else:
             block.drop(high, inner[2] - 0.8, node_y[high])
             reach[high].append(inner[2] - 0.8)
+
+    # Drop the balance pfets to their tracks and lines
+    for block, source, drain in balances:
+        inner = block.ring_boxes["n"]
+        for net, x in ((source, inner[0] + 0.8), (drain, inner[2] - 0.8)):
+            if net in line_y:
+                low, high = line_y[net]
+                block.drop(net, x, high - 0.3)
+                d.cuts("via2", x - 0.3, low, x + 0.3, high)
+                feeds[net].append(x)
+            else:
+                block.drop(net, x, node_y[net])
+                reach[net].append(x)
+
+    # Raise each midpoint through the gap beside its pair
+    for net in mid_names:
+        last = max(index for index, unit in enumerate(units) if unit[2] == net)
+        x = row_x0 + (last + 1) * pitch - gap / 2
+        d.rect("met3", x - 0.3, mid_y[0], x + 0.3, node_y[net] + 0.3)
+        d.cuts("via3", x - 0.3, mid_y[0], x + 0.3, mid_y[1])
+        reach[net].append(x)
+
+    # Couple each well to its rails, bootstraps above the stage row
+    bar_y = top + 6.0
+    plate_y = bar_y + 1.9
+    for k, (block, low, high) in enumerate(stages, 1):
+        inner = block.ring_boxes["n"]
+        middle = (inner[0] + inner[2]) / 2
+        own = {low: inner[0] + 0.8, high: inner[2] - 0.8}
+        rails = [rail for stage, rail in BOOTSTRAPS if stage == k]
+        if not rails:
+            continue
+        centers = [middle - 1.84, middle + 1.84][:len(rails)]
+        for center, rail in zip(centers, rails):
+            left = center - BOOTSTRAP / 2
+            d.rect("capm", left, plate_y, left + BOOTSTRAP, plate_y + BOOTSTRAP)
+            d.rect("met3", left - 0.14, plate_y - 0.14, left + BOOTSTRAP + 0.14, plate_y + BOOTSTRAP + 0.14)
+            d.cuts("via3", left + 0.14, plate_y + 0.14, left + BOOTSTRAP - 0.14, plate_y + BOOTSTRAP - 0.14)
+            d.rect("met4", left + 0.1, plate_y + 0.1, left + BOOTSTRAP - 0.1, plate_y + BOOTSTRAP - 0.1)
+            d.rect("met4", center - 0.3, bar_y - 0.3, center + 0.3, plate_y + 0.5)
+            if rail in own:
+                x = own[rail]
+                d.rect("met3", x - 0.3, block.track_y[rail] - 0.3, x + 0.3, plate_y)
+            else:
+                low_y, high_y = line_y[rail]
+                d.rect("met3", center - 0.4, low_y, center + 0.4, plate_y)
+                d.cuts("via2", center - 0.4, low_y, center + 0.4, high_y)
+                feeds[rail].append(center)
+        well = block.nets[0]
+        d.rect("met4", min(centers + [middle]) - 0.3, bar_y - 0.3, max(centers + [middle]) + 0.3, bar_y + 0.3)
+        block.drop(well, middle, bar_y)
+        d.cuts("via3", middle - 0.3, bar_y - 0.3, middle + 0.3, bar_y + 0.3)
+
+    # Run the phase lines over the cells from the driver verticals
+    for net, (low, high) in line_y.items():
+        if not feeds[net]:
+            continue
+        x = drop_x[net]
+        d.rect("met3", x - 0.3, pblock.track_y[net], x + 0.3, high)
+        d.cuts("via2", x - 0.3, low, x + 0.3, high)
+        d.rect("met2", x - 0.3, low, max(feeds[net]) + 0.5, high)
 
     # Bring the supplies over from the drivers
     vss_x = stages[0][0].box[0] + 0.145
