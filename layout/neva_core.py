@@ -24,19 +24,11 @@ DIODE_WIDTH = 4.0  # V_T near 1.05 V at ss
 BULK_WIDTH = 8.0  # couples the well to both nodes in the dead zone
 STAGES = 6
 
-# Well bootstraps, top plate on the well: (stage, bottom plate)
-BOOTSTRAP = 2.5  # 12.5 fF, lifts the well with its PH1 node
-BOOTSTRAPS = [(k, "PH1") for k in range(1, STAGES + 1)]
-
-# Midpoint balance pfets, gate and well on the source: (drain, source, w, l)
-BALANCE = [
-    ("mid3", "n3", 0.42, 4.0),  # subthreshold leak only, long and narrow
-    ("PH1", "mid3", 0.42, 4.0),
-    ("mid4", "n4", 0.42, 4.0),
-    ("PH2", "mid4", 0.42, 4.0),
-    ("mid5", "n5", 0.42, 4.0),
-    ("PH1", "mid5", 0.42, 4.0),
-]
+# Well bootstraps and midpoint balance devices, none in this ladder
+# A bootstrap MIM from a well to PH1 would carry the stage voltage, and a balance pfet forward-biases in start-up.
+BOOTSTRAP = 2.5
+BOOTSTRAPS = []
+BALANCE = []
 
 # Flyers as parallel units of one size
 # LVS compares MIM area after parallel merging, so a 37.2 um square flyer is drawn as two 26.3 um units.
