@@ -4,15 +4,19 @@ CONFIG := signoff/neva_bias.toml
 CORNER ?= tt_3v3_27
 PYTHON ?= python3
 
-.PHONY: all build sizing typical test signoff blocks crossings limit-cycle clean
+.PHONY: all build sizing layout typical test signoff blocks crossings limit-cycle clean
 
 all: build test
 
-build: sizing
+build: sizing layout
 
 sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay_table.py
+
+# drawn core
+layout:
+	$(PYTHON) layout/neva_core.py --out build/gds/neva_core.gds
 
 # start-up and regulation at typical, figures printed and a plot written
 typical:

@@ -26,12 +26,4 @@ xn2a d2 P2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=
 xp2b PH2 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 xn2b PH2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
-* estimated wire load
-cwp1 P1 VSS 1f
-cwp2 P2 VSS 1f
-cwd1 d1 VSS 1f
-cwd2 d2 VSS 1f
-cwph1 PH1 VSS 20f
-cwph2 PH2 VSS 20f
-
 .ends neva_clkdrv

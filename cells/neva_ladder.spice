@@ -43,34 +43,4 @@ XC4B mid4 PH2 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC5T n5 mid5 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 XC5B mid5 PH1 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 
-* bottom plates to substrate
-* The MIM model has no bottom-plate parasitic, so 5 % of each MIM is added here.
-Cbp1 PH1 VSS 70f
-Cbp2 PH2 VSS 70f
-Cbp3 PH1 VSS 140f
-Cbp4 PH2 VSS 140f
-Cbp5 PH1 VSS 140f
-Cbp3m mid3 VSS 140f
-Cbp4m mid4 VSS 140f
-Cbp5m mid5 VSS 140f
-
-* estimated wire load
-Cw_n1 n1 VSS 5f
-Cw_n2 n2 VSS 5f
-Cw_n3 n3 VSS 5f
-Cw_n4 n4 VSS 5f
-Cw_n5 n5 VSS 5f
-Cw_mid3 mid3 VSS 2f
-Cw_mid4 mid4 VSS 2f
-Cw_mid5 mid5 VSS 2f
-
-* estimated wire load
-* The well loads include the n-well to substrate junction, which the pfet model leaves out.
-Cw_well1 well1 VSS 14f
-Cw_well2 well2 VSS 14f
-Cw_well3 well3 VSS 14f
-Cw_well4 well4 VSS 14f
-Cw_well5 well5 VSS 14f
-Cw_well6 well6 VSS 14f
-
 .ends neva_ladder
