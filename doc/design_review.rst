@@ -2,13 +2,17 @@ NEVA-BIAS design review
 =======================
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements
-and the plan. Each finding below is a failing case worked by hand, the fix taken into the design, and the bench or
-test in this project that covers it. The second-review case (S1) was found later by reading the plan and the
-specification, and was then simulated on the divider's own bench.
+and the plan; they worked each case by calculation, without simulation (R1 to R9). The first transistor cut was then
+reviewed by reading each netlist and bench and by running copies of the benches with more nodes saved (D1 to D11),
+and the revised plan by calculation once more (E1 to E5). S1 was found by reading the plan against the
+specification and then simulated on the divider's own bench. Each row gives the failing case, the fix taken into
+the design, and the bench, row or test that covers it. Rows of the project's own are named as in
+``signoff/neva_bias.toml``; "CI" means that ``.ci/run`` runs the bench at every corner named, and "block bench"
+means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/block_benches.md``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 38 9 26 22
+   :widths: 5 36 9 26 24
 
    * - Case
      - Failing case
@@ -16,78 +20,168 @@ specification, and was then simulated on the divider's own bench.
      - Fix
      - Covered by
    * - R1
-     - At ff, 3.6 V and 70 C a fast phase edge opens a stage by 2 Vphi - V_T (about 5.9 V) before any charge
-       moves, across the diode's gate and the bulk pair's gates. The first edge of a burst after idle and the first
-       edge after power-down release are worst.
+     - At ff, 3.6 V and 70 C a fast phase edge was expected to open a stage by 2 Vphi - V_T (about 5.9 V) before
+       any charge moves, across the diode's gate and the bulk pair's gates.
      - blocks gate_oxide
-     - Slew-limited clock drivers (10 to 20 ns edges at ff) so charge moves during the edge. A rail clamp for the
-       drivers stays in reserve.
-     - ``stress`` bench at every corner with 50 ps steps, a code drop that idles the pump for several
-       microseconds, the burst after it, and power-down entry; ``stage_transfer`` prints the peak reverse voltage
-       of one stage. The simulations showed that the reverse voltage is set by the stage's mean step, not by the
-       edge (see the design notes). The regulated macro reads 4.33 V at ff.
+     - Slew-limited rail rises. The simulations showed that the reverse voltage is set by the stage's mean step in
+       regulation, not by the edge (design notes), so no rail clamp was added.
+     - CI: ``stress`` at every corner (50 ps steps at ff), row gate_oxide. The ff crossing with CLK at 1 MHz has
+       not been run.
    * - R2
      - The 8 MOhm string's own capacitance makes the tap lag VOUT by 0.1 to 1.5 us, so the limit cycle grows to
        several percent and its mean moves.
      - blocks loop_stability
-     - A narrow string (w = 0.35 um) and a capacitive divider across it (C_top : C_bot = R_bot : R_top), with a
-       loop delay budget of 150 ns.
-     - ``div_step`` block bench (0.1 V steps at codes 0000, 1000 and 1111, EN within 150 ns) at ss and ff;
-       ``reg`` over 10 whole limit cycles at every corner.
+     - A narrow string (w = 0.35 um) and a capacitive divider across it, with a loop delay budget of 150 ns.
+     - CI: ``reg`` at every corner (rows loop_stability, regulates_every_corner). Block bench ``div_step`` at ss and
+       ff (EN within 150 ns of a 0.1 V step at codes 0000, 1000, 1111).
    * - R3
-     - In power-down nothing opened the IBIAS diode, so the bench's 2 uA kept flowing (about 2.3 uA against 1 uA),
-       and a reading from a charged output was negative for about 100 us.
+     - In power-down nothing opened the IBIAS diode, so the bench's 2 uA kept flowing.
      - blocks power_down_current
-     - PD opens the IBIAS path and parks the bias gates. The supply current is the VDD and IBIAS pin currents
-       together in every bench. The ``pd`` bench starts from the output that power-down settles at.
-     - ``pd`` bench, printing the VDD and IBIAS currents and VOUT apart.
+     - PD opens the IBIAS path and parks the bias gates. The supply current is the VDD and IBIAS pin currents.
+     - CI: ``pd`` at ff (row power_down_current), printing the VDD and IBIAS currents and VOUT apart, from a
+       settled output.
    * - R4
-     - The midpoint of a series MIM pair is joined only to plates, so its charge is whatever the operating point
-       gives it. A midpoint held at 0 V puts 5.2 to 5.4 V on one MIM of the top pair.
+     - A series-pair midpoint is joined only to plates, so a midpoint held at 0 V puts 5.2 to 5.4 V on one MIM.
      - blocks flyer_voltage
-     - Whole-macro benches start from VDD = 0 with PD high and a 1 us supply ramp. PD holds both phases low. Pairs
-       have their bottom plates toward the lower node.
-     - ``stress`` bench prints the largest voltage on any single MIM and each midpoint's error against the mean of
-       its ends at release (``midpoint_err_max_v``).
+     - Whole-macro benches start from VDD = 0 with PD high. Pairs have their bottom plates toward the lower node.
+     - CI: ``stress`` (rows flyer_voltage and midpoint_margin, each MIM of a pair over the whole run).
    * - R5
-     - The faults first planned were not caught (phase overlap, reversed bit decode, a schematic flyer slip), and a
-       pump that never reached 7.2 V voided the run instead of failing it.
+     - The faults first planned were not caught, and a pump that never reached 7.2 V voided the run.
      - blocks the faults check
-     - Four new faults (comparator bias 1 : 10, trim taps reversed, a flyer on the wrong rail in the layout
-       script, clock-gate EN polarity). A threshold never reached reports the run's stop time.
-     - ``tests/test_post.py`` (stop time reported). The faults are not built yet and stand in the pending list.
+     - Four new faults. A threshold never reached reports the run's stop time.
+     - ``tests/test_post.py``. The layout fault runs in CI (``signoff/neva_core.toml``); the three circuit faults
+       are not built and stand in ``signoff/pending``.
    * - R6
-     - Keeping the nearer of the last two search codes can leave 0.5 % when a better code was measured (-2.2 %
-       keeps 1011 at -0.45 % over 1100 at +0.05 %).
+     - Keeping the nearer of the last two search codes can leave 0.5 % when a better code was measured.
      - erodes trimmed_output
      - The trim keeps the best of all codes measured and measures the result and both its neighbours.
-     - ``tests/test_trim.py``: untrimmed errors from -3.75 to +3.75 % in 0.05 % steps, the -2.2 % case, readings in
-       both orders, and missing or garbled readings.
+     - ``tests/test_trim.py`` (untrimmed errors from -3.75 to +3.75 % in 0.05 % steps, readings in both orders,
+       missing and garbled readings).
    * - R7
-     - At ss, 3.0 V and -10 C a 60 mV error in V_T moves start-up by 10 %, and a V_T read off a DC curve misses by
-       about 13 %.
+     - A 60 mV error in V_T moves start-up at ss by 10 %, and a V_T read off a DC curve misses by about 13 %.
      - erodes model_agreement
      - V_T comes from a one-stage transfer bench with the real driver and non-overlap, at each corner.
-     - ``stage_transfer`` block bench. The model that prints t_7v2 at V_T +- 20 mV is not built yet.
+     - Block bench ``stage_transfer``, read by ``sizing/ladder.py``. The model is not built.
    * - R8
-     - With IBIAS open the comparator has no bias and EN is set by leakage. If it reads high the pump runs open loop
-       to about 14 V.
+     - With IBIAS open EN is set by leakage, and if it reads high the pump runs open loop to about 14 V.
      - minor
-     - A bias-present detector holds EN low without bias.
-     - ``macro_no_bias`` and ``macro_no_vref`` block benches at ff: VOUT must only decay.
+     - A bias-present detector holds EN low without bias; an open VREF is pulled low.
+     - Block benches ``macro_no_bias`` and ``macro_no_vref`` at ff from a charged output: VOUT only decays.
    * - R9
-     - The efficiency budget left out the load's leakage and undercounted the clock generator. With N = 6 the
-       efficiency is 10.0 to 10.2 %.
+     - The efficiency budget left out the load's leakage and undercounted the clock generator.
      - erodes efficiency
-     - Terms added to the budget. N = 6 only with a lower comparator current during start-up.
-     - ``startup`` bench prints the energy of the VDD and IBIAS branches beside ``eff_pct``; ``clk_phases`` prints
-       the clock generator's current at 10 MHz.
+     - Terms added to the budget; N = 5 kept.
+     - CI: ``startup`` prints the energy of the VDD and IBIAS branches beside ``eff_pct``. Block bench
+       ``clk_phases`` prints the clock generator's current.
    * - S1
-     - At ss and 3.0 V after a long power-down with VOUT at 0 V, the foot clamp charges the compensation node to
-       about 2.55 V. After release the tap decays with a 6.8 us time constant and holds the pump off, so start-up
-       takes about 21 us against 15 us. A bench that releases PD 2 us after the supply ramp hides it.
+     - At ss after a long power-down with VOUT at 0 V, the foot clamp charged the compensation node and held the
+       pump off after release (start-up about 21 us).
      - blocks startup_time
-     - The compensation node is disconnected from the string and held at VSS in power-down, and reconnected at
-       release.
-     - ``pd_release`` bench (50 us of power-down, then release and an output ramp; the project's own row enable_after_long_power_down, EN within 1 us) and the ``startup``
-       bench, which now holds power-down for 50 us before release.
+     - First fixed by an isolation switch; now by D1's fix, which returns C_bot to the string's foot.
+     - CI: ``pd_release`` (row enable_after_long_power_down) and ``startup``, which holds power-down for 50 us.
+   * - D1
+     - At ff, 5 us of power-down from regulation and release left the compensation node at 0.11 V, EN high for
+       5.5 us and VOUT at 10.61 V.
+     - blocks the output window and oxide after a short power-down
+     - C_bot returns to the string's foot with no switch, so both dividers share one reference and the tap is right
+       at release for any VOUT.
+     - CI: ``pd_pulse`` at every corner (rows power_down_pulse_peak and power_down_pulse_recovery), ``pd_release``
+       (tap error at release and top tap in power-down printed), ``trim``, whose readings release from a charged
+       output.
+   * - D2
+     - The midpoints have no DC path, so the operating point failed, and the stress check read the midpoints at one
+       instant when every node was 0 V.
+     - blocks flyer_voltage as benched
+     - No balancing device: a balance pfet forward-biases in start-up and was removed. The midpoint's charge is that
+       of power-up and its leakage splits the pair evenly (design notes). The operating point still does not
+       converge, and the benches start from the power-up state instead.
+     - CI: ``stress`` reads every midpoint over the whole run (row midpoint_margin, at least 1.0 V). Block bench
+       ``ladder_stress`` with the midpoints started 1 V off.
+   * - D3
+     - At tt start-up the 1 um bulk switches lagged the stage nodes, and a p+ junction sat 0.70 V above its well.
+     - erodes efficiency; reliability
+     - Bulk pairs at twice the diode width (w = 8) and a 10 um rail pull-down; see E1 for the bound reached.
+     - CI: ``stress`` at every corner (rows well_forward_bias and well_forward_charge).
+   * - D4
+     - The phase rails' edges were not as the netlist claimed, the low rail rebounded 0.37 V (0.57 V at ff) while
+       the other rose, and both rails sat above 10 % together for up to 9.7 ns.
+     - minor; false claims
+     - The rail nfets are 10 um wide. The netlist comments give the measured edges.
+     - Block bench ``clk_driver`` at every corner: the low rail stays below 5.4 % of VDD and undershoots by at most
+       0.17 V.
+   * - D5
+     - In power-down the foot clamp lifts VOUT through the string toward about 0.54 VDD.
+     - minor
+     - None needed for the rows. The start-up bench holds VOUT at 0 V until release, which is the specification's
+       power-up. The datasheet will state the power-down state of VOUT.
+     - ``pd`` prints VOUT. The datasheet is not written.
+   * - D6
+     - At tt the phase drivers' last stage took 78 % of the start-up energy, and the 14 % stretch needs 0.76 nJ less.
+     - stretch row
+     - Cleaner rail non-overlap (D4). Stacked MIMs and a lower comparator bias during start-up were not tried.
+     - CI: ``startup`` branch energies, on the extracted core (row efficiency_stretch, printed).
+   * - D7
+     - EN showed runts of 0.3 to 1.8 V, 1.5 to 10 ns long, before most bursts; nine crossed VDD/2 in 148 us.
+     - erodes loop_stability
+     - A Schmitt restoring stage with regenerative feedback into the first stage.
+     - CI: ``reg`` counts EN runts at every corner (row enable_runts, 0). Block bench ``div_step`` at ss and ff.
+   * - D8
+     - ``.ic v(vout)`` was dropped because the operating point fell back to a transient one, so pd read 20 pF
+       charging, and the trim readings were full start-ups.
+     - pd figure not the settled current
+     - A bench hold switch sets the start and lets go at a set time; each bench prints VOUT where it lets go.
+     - CI: ``pd`` (refuses a window in which VOUT still moves), ``trim`` (fails on a start far from the held
+       level). Block benches ``macro_no_bias`` and ``macro_no_vref`` fail on a wrong start.
+   * - D9
+     - Mutants of the measurement code survived, and the command benches' arithmetic had no test.
+     - a figure can be wrong with every test green
+     - Records that end mid-cycle, currents that differ inside and outside the window, a non-zero start; the trim,
+       trip and stress arithmetic moved into ``measure/`` and ``trim/``.
+     - ``tests/`` (the four mutants named in the finding were each applied once and caught).
+   * - D10
+     - A pump that never reached 7.2 V passed in a shorter deck, and the release time was written twice.
+     - a dead pump could pass
+     - The post-processing reads the release from the PD record, fails on a record shorter than release + 16 us,
+       and prints no efficiency without a crossing.
+     - ``tests/test_post.py`` and CI's ``startup``.
+   * - D11
+     - The review cited a bench that did not exist, block-bench claims had no recorded run, and CI printed the
+       pending list only when every step passed.
+     - false coverage claims
+     - ``div_step`` built; block-bench results recorded with their run; README figures name their run; the pending
+       list and the wall time printed on every exit of ``.ci/run``.
+     - ``doc/block_benches.md``, ``doc/crossings.md``, ``signoff/pending``, ``.ci/run``.
+   * - E1
+     - The bulk pair's dead zone of one V_tp leaves only the p+ junction to lift the well on the edge where the
+       stage's two nodes start equal, near 0.7 V whatever the switch width.
+     - blocks the 0.4 V bound as first set
+     - Three recorded attempts (wider pairs, a bootstrap to the lower node's rail, a bootstrap to PH1) left 0.53 to
+       0.55 V on the first edge after release; the bootstraps also put up to 8.4 V on a MIM. The bound is 0.65 V,
+       and the forward junction charge is bounded at 1 fC a half period (about 20 fC to the substrate with the
+       kit's PNP gain), which is below 1e-5 of the start-up charge.
+     - CI: ``stress`` (rows well_forward_bias and well_forward_charge).
+   * - E2
+     - The planned fault "trim mux taps reversed" cannot fail trimmed_output, because the best-of-all rule keeps
+       code 1000.
+     - blocks the faults check
+     - Aim the fault at trimmed_trip_error_cold, and let production trim reject a part whose output moves against
+       the code.
+     - Not built; the fault and the rejection stand in ``signoff/pending``.
+   * - E3
+     - With only the two leaves listed, the core's rails and straps were in no LVS run or extraction.
+     - false coverage
+     - neva_core is the one drawn cell, its leaves unlisted.
+     - CI: ``signoff/neva_core.toml`` (DRC, LVS, extraction, row core_loaded_output, the layout fault), and every
+       macro bench simulates the extracted core.
+   * - E4
+     - In power-down the mux lifted TAP to about 2.4 V, and at release the comparator's gate charge read the tap
+       2 % high for a string time constant.
+     - erodes a margin
+     - The mux output opens in power-down and TAP is parked at VREF. C_bot counts T00's own capacitance.
+     - CI: ``pd_pulse`` and ``pd_release`` (tap error at release printed).
+   * - E5
+     - 50 ps steps on every stress corner would take CI to 90 to 105 minutes on two cores.
+     - erodes CI margin
+     - 50 ps steps at ff only; adaptive steps elsewhere. One recorded run at ff found the adaptive peaks 8.4 mV
+       above the 50 ps ones.
+     - CI's wall time, recorded in the README.
