@@ -121,8 +121,11 @@ def well_junctions(devices):
 
 
 def series_midpoints(devices):
-    """Nets joined only to the bottom plate of one MIM and the top plate of another, mapped to (top, bottom):
+    """Nets joined only to bottom plates of upper MIMs and top plates of lower MIMs, mapped to (top, bottom):
     the far plates of the upper and the lower MIM.
+
+    A drawn flyer may be several parallel units, so each side may hold more than one MIM, as long as all of that
+    side's far plates are one net.
     """
     tops, bottoms, others = {}, {}, set()
     for path, kind, nodes in devices:
@@ -135,6 +138,6 @@ def series_midpoints(devices):
     midpoints = {}
     for node, uppers in bottoms.items():
         lowers = tops.get(node, [])
-        if len(uppers) == 1 and len(lowers) == 1 and uppers[0] != lowers[0] and node not in others:
+        if len(set(uppers)) == 1 and len(set(lowers)) == 1 and uppers[0] != lowers[0] and node not in others:
             midpoints[node] = (uppers[0], lowers[0])
     return midpoints

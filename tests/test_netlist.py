@@ -71,3 +71,21 @@ def test_missing_subcircuit_and_port_count_fail():
         flatten(NETLIST.replace("Xdut in out 0 top", "Xdut in out top"), "xdut")
     with pytest.raises(MeasureError):
         flatten(NETLIST, "xnone")
+
+
+def test_parallel_units_make_one_midpoint():
+    # A drawn pair of two units a side, flat as the extraction writes it
+    text = """.subckt core N3 PH1
+X1 N3 MID sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+X2 N3 MID sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+X3 MID PH1 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+X4 MID PH1 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+X5 SPLIT PH1 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+X6 N3 SPLIT sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+X7 VDD SPLIT sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+.ends core
+Xdut n3 ph1 core
+"""
+    print("finding midpoints of parallel units")
+    midpoints = series_midpoints(flatten(text, "xdut"))
+    assert midpoints == {"xdut.mid": ("n3", "ph1")}

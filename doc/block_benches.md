@@ -1,0 +1,55 @@
+# Block bench results
+
+These are the designers' block benches (`benches/blocks/blocks.toml`), which CI does not run. Each was run with
+`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` at the commit named, on the schematic. Up to commit
+79fc038 the leaves neva_clkdrv and neva_ladder carried estimated wire loads; after it they carry none, because the
+drawn core's extraction supplies them in the macro benches. No block bench below has been rerun since.
+
+## Clock generator and phase drivers
+
+clk_driver drives the ladder in start-up with neva_clkgen and neva_clkdrv. The low rail is the largest value of the
+lower of the two rails while the other rises, so it covers both rebound and overlap.
+
+| corner | PH1 / PH2 rise, 10 to 90 % (ns) | fall (ns) | gap at 10 % (ns) | low rail (V, % of VDD) | undershoot (V) | commit |
+|---|---|---|---|---|---|---|
+| tt_3v3_27 | 12.9 / 8.2 | 1.0 / 0.64 | 5.0 | 0.158, 4.8 % | 0.115 | df04ee9 |
+| ss_3v0_m10 | 14.5 / 9.4 | 1.0 / 0.66 | 6.6 | 0.125, 4.2 % | 0.062 | df04ee9 |
+| ff_3v6_70 | 11.6 / 7.3 | 1.1 / 0.64 | 3.9 | 0.195, 5.4 % | 0.174 | df04ee9 |
+
+The driver's own switched capacitance reads 688, 876 and 538 fF at tt, ss and ff, against the architecture's
+0.3 pF budget. The first-cut sizes read 0.90 pF on the same bench, so the budget was missed before the change, and
+the cause is not yet understood.
+
+clk_phases, run during the driver work (commits 3f37ced to df04ee9, in which neva_clkgen did not change), gives a non-overlap of 5.6, 7.2 and 4.5 ns at tt, ss and ff, no phase edge in power-down, and
+both phases low there.
+
+## Ladder
+
+ladder_stress starts the three series-pair midpoints 1 V above the mean of their plates and lets go 0.1 us before
+power-down release.
+
+| corner | offset at release (V) | offset at the end (V) | peak voltage on one MIM (V) | commit |
+|---|---|---|---|---|
+| tt_3v3_27 | 0.999 | 0.853 | 4.53 | 3f37ced |
+| ss_3v0_m10 | | | 4.49 | 3ef8792 |
+| ff_3v6_70 | | | 4.57 | 3ef8792 |
+
+The midpoint margin without the offset reads 1.30, 1.37 and 1.23 V at tt, ss and ff, and the worst well forward
+bias 0.57, 0.61 and 0.55 V. stage_transfer and ladder_open give the sizing table `sizing/ladder_measured.csv`
+(4249d21).
+
+## Divider and comparator
+
+The comparator and divider circuits are those of ec59387, which did not change through 240f780.
+
+| bench | corner | figures | commit |
+|---|---|---|---|
+| div_step | ss_3v0_m10 | EN within 62.9 ns of a 0.1 V step at codes 0000, 1000 and 1111 (at most 150 ns) | 240f780 |
+| div_step | ff_3v6_70 | EN within 57.5 ns | 240f780 |
+| comp_delay | ss_3v0_m10 | delay 40 ns rising and 60 ns falling at 10 mV overdrive, supply 8.0 and 10.1 uA | ec59387 |
+| comp_offset | tt_3v3_27 | hysteresis 4.8 mV at the input | ec59387 |
+| macro_no_vref | tt_3v3_27 | VOUT starts at 7.998 V and only decays (largest rise -0.18 mV) | ec59387 |
+| macro_no_bias, macro_no_vref | ff_3v6_70 | VOUT decays to 6.50 and 6.43 V, EN at most 0.8 mV | ec59387 |
+
+The comparator's delay at ss misses the 40 ns line of the architecture's comparator budget. The loop's own 150 ns
+budget holds, as div_step shows. The crossing runs are in `doc/crossings.md`.
