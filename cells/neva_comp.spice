@@ -14,8 +14,11 @@ XPPARK VFB PDB VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 * Pull an open VREF pin low, so the comparator then reads the output as high and holds the pump off instead of
 * regulating to a floating reference. In power-down the stack clears the pin and the parked input; when running,
 * the sink costs 0.5 mV across the 10 kOhm source, which trim removes.
-XNVREFPDA VREF PD VREFPDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three 0.42/20 in series, 1.2 to 1.5 uA from the pin, only in power-down
-XNVREFPDB VREFPDA PD VREFPDB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Only the bottom device of the power-down stack switches. The upper two are always on, so the inner nodes sit
+* at VREF while the stack is off; with PD on every gate they floated and the gate charge kicked them to 8.1 V at
+* power-down entry, 4.9 V across a gate.
+XNVREFPDA VREF VDD VREFPDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three 0.42/20 in series, 1.2 to 1.5 uA from the pin, only in power-down
+XNVREFPDB VREFPDA VDD VREFPDB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNVREFPDC VREFPDB PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNVREFSINKA VREF NBIAS VREFSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two 0.42/15 in series, about 50 nA like the hysteresis sink
 XNVREFSINKB VREFSINK NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
