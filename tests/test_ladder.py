@@ -79,3 +79,10 @@ def test_load_refuses_a_missing_figure(tmp_path):
     write_table(path, ["schematic", "extracted"], drop="alpha_t")
     with pytest.raises(SystemExit):
         ladder.load(path)
+
+
+def test_stage_count_from_loaded_headroom():
+    # At 3.0 V with alpha_T = 0 and V_T = 1.0 V, V_inf = 2 N + 2 less 0.148 V a stage for 2.08 uA
+    # on 1.4 pF, so N = 3 gives 7.56 V and N = 4 gives 9.41 V against the 8.6 V needed
+    table = {"ss_3v0_m10": row("3v0", v_inf=12.0)}
+    assert ladder.choose_stages(table, 1.4e-12, 1.4) == 4
