@@ -155,14 +155,14 @@ def ladder_vt(corner, row):
 
 def check(table, drawn, c_typical):
     """Print the equations against the open ladder of one view."""
-    print("corner              V_T    V_T start  alpha_T  C_PMP/C_fly  V_inf eq  V_inf bench  V_T ladder"
-          "  t_7v2 eq  t_7v2 bench")
+    print("corner              V_T    V_T start  alpha_T  C_PMP (pF)  C_PMP/C_fly  V_inf eq  V_inf bench"
+          "  V_T ladder  t_7v2 eq  t_7v2 bench")
     for name, row in sorted(table.items()):
         corner = Corner(name, row, drawn, c_typical)
         v_eq = corner.v_inf(N_BENCH, row["vt_v"], row["v_inf_v"] / R_LOAD)
         t_eq = corner.t_start(N_BENCH, row["vt_start_v"]) * 1e6
         print(f"{name:18s} {row['vt_v']:6.3f}  {row['vt_start_v']:7.3f}   {corner.alpha:7.4f}  "
-              f"{corner.c_pmp_ratio:9.3f}  {v_eq:8.2f}  {row['v_inf_v']:9.2f}  {ladder_vt(corner, row):9.3f}"
+              f"{row['cpmp_pf']:9.2f}  {corner.c_pmp_ratio:9.3f}  {v_eq:8.2f}  {row['v_inf_v']:9.2f}  {ladder_vt(corner, row):9.3f}"
               f"  {t_eq:8.2f}  {row['t_7v2_us']:9.2f}")
 
 
@@ -183,7 +183,7 @@ def choose_stages(table, drawn, c_typical):
 
 
 def choose_flyer(table, stages, c_typical):
-    """Return the least flyer that starts up at ss in time, and its step at ff."""
+    """Return the least flyer that starts up at ss in time, within the step at ff."""
     v_t_start = table["ss_3v0_m10"]["vt_start_v"]
     print(f"start-up at ss to {V_START} V, V_T = {v_t_start:.3f} V, limit {T_START_MAX * 1e6:.1f} us; "
           f"step at ff at {V_REG} V, limit {STEP_MAX:.2f} V")
@@ -203,7 +203,7 @@ def choose_flyer(table, stages, c_typical):
 
 
 def size(view, table):
-    """Print the computation of one view and return its N and C_fly."""
+    """Print the computation of one view, and return its N and C_fly and whether the drawn ladder holds."""
     c_typical = table["tt_3v3_27"]["cfly_pf"]
     drawn = c_typical * 1e-12
     print(f"\n== {view}: drawn flyer of the benches {c_typical:.3f} pF at tt, N = {N_BENCH}")
