@@ -40,8 +40,8 @@ limit-cycle:
 	$(PYTHON) scripts/plot_limit_cycle.py --view extracted --out doc/limit_cycle.png
 
 # designers' block benches at one corner
-BLOCKS := clk_phases clk_driver stage_transfer ladder_open ladder_stress comp_offset comp_delay div_step macro_no_bias macro_no_vref
-blocks:
+BLOCKS := clk_phases clk_driver stage_transfer ladder_open core_open ladder_stress comp_offset comp_delay div_step macro_no_bias macro_no_vref
+blocks: layout
 	for bench in $(BLOCKS); do signoff sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; done
 
 clean:

@@ -20,8 +20,8 @@ SHOWN_CYCLES = 3
 COLUMNS = ["time", "v(vout)", "v(vdd)", "v(xdut.en)", "v(xdut.tap)"]
 
 
-def record(corner):
-    return os.path.join("build", "signoff", "neva_bias.sim.reg", "spec", "reg", corner, "reg.txt")
+def record(folder, corner):
+    return os.path.join(folder, "spec", "reg", corner, "reg.txt")
 
 
 def commit():
@@ -35,12 +35,15 @@ def commit():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--view", default="schematic", help="schematic or extracted, as the reg runs were made")
+    parser.add_argument("--runs", default=os.path.join("build", "signoff", "neva_bias.sim.reg"),
+                        help="signoff output folder that holds the reg runs")
+    parser.add_argument("--run-name", help="the run as the caption names it; default the checkout's commit")
     parser.add_argument("--out", default="doc/limit_cycle.png")
     args = parser.parse_args()
 
     try:
-        tables = {corner: read_table(record(corner), COLUMNS) for corner in CORNERS}
-        run = commit()
+        tables = {corner: read_table(record(args.runs, corner), COLUMNS) for corner in CORNERS}
+        run = args.run_name or f"signoff sim at commit {commit()}"
     except MeasureError as error:
         print(f"plot: {error}; run the reg bench at each corner first", file=sys.stderr)
         return 1
@@ -70,7 +73,7 @@ def main():
         print(f"plot: {corner}, mean {cycle['mean']:.4f} V, ripple {1e3 * cycle['ripple_pp']:.1f} mV")
     axes[0].set_ylabel("VOUT (V)")
     axes[0].legend(loc="lower left", fontsize=7)
-    figure.suptitle(f"Limit cycle at code 1000, reg bench ({args.view}), signoff sim at commit {run}; "
+    figure.suptitle(f"Limit cycle at code 1000, reg bench ({args.view}), {run}; "
                     "EN in green, the +-2 % window shaded", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=80)

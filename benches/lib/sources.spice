@@ -35,3 +35,7 @@ XMbias_reference bias_gate bias_gate bias_reference bias_reference sky130_fd_pr_
 Vbias_supply bias_supply 0 pwl(0 0 1u {vdd})
 XMbias_out bias_out bias_gate bias_supply bias_supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Rbias_out bias_out ibias {1+ibias_open*1e12}
+
+* Load the IBIAS pin with its pad and route. Without it the mirror's drain has almost no capacitance, and at
+* power-down entry, where the pin opens, 50 ps steps at ff stopped on a time step too small.
+Cbias_pin ibias 0 100f
