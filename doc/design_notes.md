@@ -1,7 +1,7 @@
 # Design notes
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix taken. Figures are from
-schematic runs of the named bench.
+Each entry is a failure met while the macro was designed, with its cause and the fix taken. Figures are from runs
+of the named bench, on the schematic unless the entry says that the core was extracted.
 
 ## Slow phase edges do not bound the stage reverse voltage
 
@@ -35,14 +35,17 @@ The supply-charge integrator of `ladder_open` started from the operating-point c
 
 ## Series-pair midpoints raise alpha_T
 
-The bottom plate of the upper MIM of each series pair hangs on the pair's midpoint, so stages 3 to 5 carry alpha_T of
-0.066 at tt against 0.015 for the single flyers of stages 1 and 2. This costs headroom, and the measured alpha_T that
-the sizing uses includes it.
+The bottom plate of the upper MIM of each series pair hangs on the pair's midpoint. The first cut's schematic showed
+this only through its estimated loads (0.066 against 0.015 at tt). On the extracted core (`core_open`) alpha_T rises
+from 0.039 and 0.042 on stages 1 and 2 to 0.058, 0.071 and 0.074 on stages 3 to 5, which matches the extraction's
+32 fF from each midpoint to VSS. The sizing uses the measured figures.
 
-## Fitted C_PMP reads above A(N) C_fly
+## Fitted C_PMP is poorly conditioned
 
-The C_PMP fitted from the open ladder's start-up is 1.15 to 1.6 times A(N) C_fly, because V_T falls with current
-during start-up and the fit absorbs that. `ladder_open` prints both figures, and the sizing takes the fitted one.
+The C_PMP fitted from the open ladder's start-up comes from the ratio of two 20-cycle gains near beta = 0.985, so it
+scatters between corners (0.24 to 2.11 pF on the extracted core) and reads above A(N) C_fly at some corners and below
+it at others. With the measured alpha_T it still reproduces the benches' start-up within 5 %, and `ladder_open` and
+`core_open` print both figures.
 
 ## The output left power-down charged
 
@@ -50,11 +53,12 @@ The first start-up bench released power-down with VOUT at about 0.75 V, because 
 through the upper string while power-down holds (toward VDD x 8/(8 + R_top) after a long power-down). The
 specification's power-up starts from 0 V, so the bench now holds VOUT at 0 V with a bench switch until release.
 
-## Phase rails overlap at the 10 % level
+## The low phase rail rebounded
 
-The 3 to 10 ns non-overlap of P1 and P2 is shorter than the 11 to 23 ns edges of the slew-limited rails, so PH1 and
-PH2 overlap by 7 to 14 ns at the 10 % level. The design review found no loss path for overlap (separate driver chains,
-reverse-biased diodes), and removing it would take about 15 ns of the transfer time, so it was left.
+With a 2.5 um rail nfet, the transfer current through the diodes lifted the held rail to 24 % of VDD at tt while the
+other rail rose, so both rails sat above 10 % together. The rail nfets are now 10 um wide, and on `clk_driver` into
+the ladder in start-up the low rail stays below 5.4 % of VDD and undershoots VSS by at most 0.17 V at every corner.
+The fall is then set by the pre-driver, which also cut the undershoot.
 
 ## Comparator bias diode stopped the simulator
 
@@ -123,3 +127,60 @@ shorted two wells; via3 cuts wider than their met3 landing broke via3.4 and Magi
 two driver hvi markers broke hvi.2a, so one marker now covers both blocks; rings of different heights put their
 contacts out of step (licon.2, ct.2, mcon.2), so every ring contact sits on a 0.5 um grid of the cell. Magic keeps
 unrelated met3 1.34 um from capm, so risers between MIM units need a 3.2 um gap.
+
+## Midpoint balance devices forward-biased in start-up
+
+A pair of long, narrow pfets across each series MIM pair was tried to give the midpoint a DC level. In the first
+start-up cycles the pair's voltage reverses (n5 sits below PH1 while VOUT is low), which drove their drains 1.0 V
+forward into their wells and carried 960 fC a half period. They were removed. In silicon a midpoint's only DC path is
+the dielectric leakage of its two equal MIMs, which splits the pair evenly, and its charge is that of power-up with
+every plate at 0 V. The bottom plate pulls the midpoint about 2.4 % of the pair voltage below the mean, which is the
+0.14 to 0.19 V that `stress` reads over the whole run. The whole-macro operating point therefore still does not
+converge, and every macro bench starts from the power-up state, where all nodes are 0 V.
+
+## Well bootstraps made the forward bias worse
+
+A small MIM from each well to the phase rail of its stage's lower node was meant to lift the well with that node. It
+dragged the well past the other node on the opposite edge and raised the forward bias (0.68 V against 0.58 V at tt).
+A bootstrap from every well to PH1 brought the first edge from 0.55 to 0.44 V at tt, but stayed at 0.45 V at ss and
+put the well's own voltage across its MIM (8.4 V on stage 6 against the 5.0 V rating), so it was removed as well. With
+bulk pairs at twice the diode width the worst forward bias is 0.53 to 0.61 V on the first PH1 edge after release,
+where each pair starts with its two nodes equal and only the junction can lift the well. The forward junction charge
+is then bounded instead, at 1 fC a half period.
+
+## Stress check read the midpoints at one instant
+
+The first stress bench compared each midpoint with the mean of its ends at 2 us, when every node was still 0 V, so it
+could not fail. It now reads the peaks over the whole run. Its midpoint finder first took any net on two MIMs, which
+picked up PH2. It now wants top plates on one side and bottom plates on the other, with no other terminal, and it
+accepts parallel units on either side, because the drawn core makes each 2.8 pF MIM of two units. Before that
+change the extracted core's three ladder midpoints were skipped.
+
+## A floating stack kicked a gate to 4.9 V
+
+The comparator's power-down stack that pulls an open VREF low first had PD on all three gates. With the stack off its
+two inner nodes floated, and the gates' channel charge kicked them to -0.73 V at release and 8.1 V at power-down
+entry, 4.89 V across one gate at tt (`stress`, on the extracted core). Only the foot device switches now, and the two
+above it are always on, so the inner nodes sit at VREF while the stack is off. The worst gate at ff is then 4.49 V on
+a ladder diode.
+
+## Fine steps stopped at power-down entry
+
+At ff with 50 ps steps the stress run stopped at power-down entry on a time step too small, at the bench's IBIAS
+mirror, whose drain has almost no capacitance once the pin opens. The bench sources now load the IBIAS pin with
+100 fF for its pad and route. With that, adaptive steps find the same peaks as 50 ps steps within 14 mV on the gate
+and 2 mV on the MIM at ff.
+
+## Signoff sim empties its output folder
+
+`signoff sim --out` empties its folder first, so runs of one bench at one corner a command kept only the last corner.
+Every corner of a bench now goes into one command (`--corner a,b,c`). A crossing run that was stopped halfway also
+left a run holding its folder, and the next run there refused to start.
+
+## Crossings
+
+`doc/crossings.md` holds one run of each block's shortest bench at slow and cold with the passives low and high,
+and at fast, 70 C and 3.0 V. No block stopped working there. The clock generator keeps 6.0 to 7.2 ns of
+non-overlap and no phase edge in power-down; the low phase rail stays below 6.6 % of VDD; a stage's reverse voltage
+is at most 4.83 V; EN follows a 0.1 V step within 63 ns. The comparator's delay reads 38 to 60 ns, so its 40 ns
+budget line is missed there as at ss (listed in `signoff/pending`).
