@@ -11,8 +11,6 @@ from measure.waveform import MeasureError, figures  # noqa: E402
 from trim.production import trim_and_hold  # noqa: E402
 from trim.search import TARGET_V, TrimError, nominal_gain  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 # The window covers the trim span and the comparator's hysteresis; 50 mV/us keeps the comparator's delay below
@@ -21,11 +19,34 @@ WINDOW = 0.05
 RAMP_S = 16e-6
 HOLD_S = 2e-6
 
+# The deck starts powered with PD low from its operating point. Released from power-down after a supply ramp, as
+# the macro decks are, 2 of 40 samples at ss stopped on a time step too small within 0.4 us of the release.
 DECK = """NEVA-BIAS trip point, code {code:04b}, {vdd:g} V, {temp:g} C
 {header}
 .include {netlist}
-.param t_release=1.1u t_enter=1 t_leave=2 t_clock=1 code={code} t_code=1 code_after={code} ibias_open=0 vref_open=0
-.include {root}/benches/lib/sources.spice
+
+* supply, power-down and trim
+Vsupply supply 0 dc {vdd}
+Rsupply supply vdd 1
+Vpd pd_source 0 dc 0
+Rpd pd_source pd 1k
+Vtrim3 trim3_source 0 dc {bit3}
+Vtrim2 trim2_source 0 dc {bit2}
+Vtrim1 trim1_source 0 dc {bit1}
+Vtrim0 trim0_source 0 dc {bit0}
+Rtrim3 trim3_source trim3 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim0 trim0_source trim0 1k
+
+* reference and bias mirror
+Vref vref_source 0 dc {vref}
+Rref vref_source vref 10k
+Vbias_reference bias_reference 0 dc {vdd}
+Ibias_reference bias_gate 0 dc 2u
+XMbias_reference bias_gate bias_gate bias_reference bias_reference sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vbias_supply bias_supply 0 dc {vdd}
+XMbias_out ibias bias_gate bias_supply bias_supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * slow triangle on the output
 Vout vout_source 0 pwl(0 {low} {hold} {low} {top} {high} {end} {low})
@@ -34,11 +55,16 @@ Rout vout_source vout 100
 * divider and comparator, the comparator loaded by the clock generator with CLK low
 Xdiv vout tap pd trim3 trim2 trim1 trim0 vdd 0 neva_divider
 Xcmp tap vref ibias pd en vdd 0 neva_comp
+Vclk clk 0 dc 0
 Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 
-.tran 10n {end} 0 20n
+* Integrate with gear and keep steps at 5 ns, so the comparator's regeneration takes several steps. With 20 ns
+* steps Newton jumped at the trip in 2 of 40 samples at ss onto the kit resistor's negative-resistance branch (a tap
+* at 1468 V, TAP at -0.69 V); 2 ns steps give the same trips within 0.05 mV.
+.options method=gear
+.tran 5n {end} 0 5n
 .save v(vout) v(en)
-.meas tran up find v(vout) when v(en)={half} fall=1 td={hold}
+.meas tran up find v(vout) when v(en)={half} fall=1
 .meas tran down find v(vout) when v(en)={half} rise=1 td={top}
 .end
 """
@@ -47,10 +73,11 @@ Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 def trip(corner, code, vdd, temp, tag):
     """Rising and falling trip of the output, in volts, at one code, supply and temperature."""
     middle = TARGET_V * nominal_gain(code)
+    bits = {f"bit{n}": vdd * ((code >> n) & 1) for n in range(4)}
     deck = DECK.format(
-        code=code, vdd=vdd, temp=temp, header=corner.header_at(vdd, temp), netlist=corner.netlist, root=ROOT,
-        low=middle * (1 - WINDOW), high=middle * (1 + WINDOW), hold=HOLD_S, top=HOLD_S + RAMP_S,
-        end=HOLD_S + 2 * RAMP_S, half=vdd / 2)
+        code=code, vdd=vdd, temp=temp, header=corner.header_at(vdd, temp), netlist=corner.netlist,
+        vref=corner.vref, low=middle * (1 - WINDOW), high=middle * (1 + WINDOW), hold=HOLD_S, top=HOLD_S + RAMP_S,
+        end=HOLD_S + 2 * RAMP_S, half=vdd / 2, **bits)
     output = run(deck, f"trip_{tag}_{code:04b}", corner.folder, log=lambda line: None)
     found = figures(output, ["up", "down"])
     return found["up"], found["down"]

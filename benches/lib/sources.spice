@@ -36,6 +36,14 @@ Vbias_supply bias_supply 0 pwl(0 0 1u {vdd})
 XMbias_out bias_out bias_gate bias_supply bias_supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Rbias_out bias_out ibias {1+ibias_open*1e12}
 
-* Load the IBIAS pin with its pad and route. Without it the mirror's drain has almost no capacitance, and at
-* power-down entry, where the pin opens, 50 ps steps at ff stopped on a time step too small.
+* Load every input pin with its pad and route
+* Without them the pins are gate loads behind a source resistance with almost no capacitance, and runs stopped on a
+* time step too small: at ff on IBIAS when it opens at power-down entry, and on TRIM3 just after PD release.
 Cbias_pin ibias 0 100f
+Cclk_pin clk 0 100f
+Cpd_pin pd 0 100f
+Ctrim3_pin trim3 0 100f
+Ctrim2_pin trim2 0 100f
+Ctrim1_pin trim1 0 100f
+Ctrim0_pin trim0 0 100f
+Cref_pin vref 0 100f

@@ -184,3 +184,15 @@ and at fast, 70 C and 3.0 V. No block stopped working there. The clock generator
 non-overlap and no phase edge in power-down; the low phase rail stays below 6.6 % of VDD; a stage's reverse voltage
 is at most 4.83 V; EN follows a 0.1 V step within 63 ns. The comparator's delay reads 38 to 60 ns, so its 40 ns
 budget line is missed there as at ss (listed in `signoff/pending`).
+
+## Trip runs met the kit resistor's false branch
+
+The kit's res_xhigh_po body resistance falls with the square of its voltage and turns negative past about 20 V on the
+0.85 um tap resistors. In the first CI run on the drawn core, 2 of 40 trip_mc samples at ss gave no value: with
+20 ns steps the comparator's regeneration fell inside one step, and Newton jumped onto that branch (T10 at 1468 V,
+TAP at -0.69 V, and 0.4 mA drawn from the VOUT source). The deck now integrates with gear at steps of at most 5 ns,
+which gives the same trips as 2 ns within 0.05 mV. A version of the deck that released PD after a supply ramp, from
+the shared bench sources, stopped on a time step too small just after release in 1 or 2 samples, so trip_mc keeps
+DC sources of its own and starts powered with PD low. The pins of the shared sources now carry 100 fF each for pad and
+route, because a pin driven through its source resistance with no capacitance stopped 50 ps steps at ff on the same
+kind of error.
