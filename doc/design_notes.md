@@ -196,3 +196,24 @@ the shared bench sources, stopped on a time step too small just after release in
 DC sources of its own and starts powered with PD low. The pins of the shared sources now carry 100 fF each for pad and
 route, because a pin driven through its source resistance with no capacitance stopped 50 ps steps at ff on the same
 kind of error.
+
+## Inner nodes in the final runs
+
+These were read from the records of the runs named, on the extracted core unless said otherwise.
+- Regulation (`reg`, CI run at ca12283, `doc/limit_cycle.png`): TAP scaled by its mean ratio lies on VOUT through the
+  whole cycle, except for short spikes at the EN edges, about +30 mV at the tap as EN falls and a dip as it rises.
+  They are the restoring stage's regenerative kick through the input pair and push the decision the way it is going.
+  EN is clean, and each burst is three to four pump cycles (1.34 to 1.83 us a limit cycle).
+- Power-down pulse (`pd_pulse`, divider and comparator work, schematic): at entry FOOT rises to VDD and T00 to 3.8 to
+  4.3 V, TAP stays parked at 1.19 to 1.31 V, and VOUT steps about 0.18 V through C_top. At release T00 sits 0.6 to
+  1.3 % above its running ratio and settles with the string, and TAP spikes to about 1.25 V for 20 ns as the mux
+  closes.
+- Stress (`stress` at tt, extracted core, scratch copy with more nodes saved): the VREF power-down stack's inner nodes
+  swung from -0.73 V to 8.1 V before its fix. The worst well forward bias is on the first PH1 edge after release, at
+  stages 4 to 6; in the supply ramp each lower node lifts its well by 0.33 to 0.47 V at about 60 nA.
+- Phase rails and stage nodes (`clk_driver`, `core_open`): PH1 carries three flyers and rises more slowly than PH2;
+  both rails undershoot VSS by 0.10 to 0.17 V. In the extracted core's open-loop run n1 swings the full supply and n5
+  about 0.1 V less; the midpoints follow the mean of their ends within 0.19 V in regulation.
+- Trip runs (`trip_mc`, schematic): at the false solution met with 20 ns steps, every tap from T04 down went negative
+  and T10 read 1468 V while VOUT sagged 40 mV below its source. With 5 ns steps the same sample trips at 8.0199 V up
+  and 7.9787 V down, as with 2 ns steps.
