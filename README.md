@@ -17,29 +17,49 @@ compensation capacitors are cap_mim_m3_1, and the divider is res_xhigh_po.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads), from the
-run named beside it. No layout is drawn yet, so no figure is from an extracted layout, and the model does not exist
-yet.
+The extracted figures come from one `signoff run signoff/neva_bias.toml` in `.ci/run` on a clean clone of commit
+ca12283, with neva_core simulated from its capacitance-only extraction and the other blocks as transistors with
+junction areas and estimated wire loads. The schematic figures come from `signoff sim ... --schematic` of the same
+benches at commit ca12283 (`build/schematic_run`), in which neva_core is its schematic with no wire loads and
+no bottom-plate parasitics, so it reads optimistic on efficiency. No figure is from the model, which is not built yet. Where one column
+is empty, that row's limit is judged only at the corners that the specification names.
 
-All figures are from one `signoff run signoff/neva_bias.toml` of this tree (the run that `.ci/run` makes), on the
-schematic.
-
-| figure | limit | tt_3v3_27 | ss_3v0_m10 | ff_3v6_70 |
+| figure | limit | tt_3v3_27 schematic / extracted | ss_3v0_m10 schematic / extracted | ff_3v6_70 schematic / extracted |
 |---|---|---|---|---|
-| start-up to 7.2 V into 20 pF (us) | at most 15 | 7.37 | 9.87 | 6.07 |
-| dynamic efficiency, 0 to 7.2 V (%) | at least 10 (stretch 14) | 11.6 | | |
-| mean output in regulation, code 1000 (V) | 7.84 to 8.16 at tt, 7.68 to 8.32 elsewhere | 8.024 | 8.010 to 8.045 over the corners | |
-| limit-cycle ripple, peak to peak (% of 8.0 V) | at most 4 | 1.96 | 1.12 to 1.96 over the corners | |
-| supply current in regulation, 1 uA load (uA) | at most 80 | 30.7 | | |
-| mean output after trim (V) | 7.84 to 8.16 | 7.988 | 7.974 | 8.011 |
-| power-down current (uA) | at most 1 | | | 0.50 |
-| largest gate voltage of any MOS (V) | at most 5.5 | | | 4.33 |
-| largest voltage on one MIM (V) | at most 5.0 | 3.81 to 4.09 over the corners | | 4.09 |
-| trip error before trim, 40 samples (%) | -3.75 to +3.75 | | -1.67 to +0.86 | |
-| trip error after trim at 3.0 V and -10 C, 40 samples (%) | -1 to +1 | | -0.30 to +0.19 | |
+| start-up to 7.2 V into 20 pF (us) | at most 15 | 7.07 / 7.18 | 9.36 / 9.86 | 5.86 / 5.86 |
+| dynamic efficiency, 0 to 7.2 V (%) | at least 10 (stretch 14) | 13.95 / 12.55 | | |
+| mean output in regulation, code 1000 (V) | 7.84 to 8.16 at tt, 7.68 to 8.32 elsewhere | 8.030 / 8.024 | 8.022 / 8.014 | 8.047 / 8.045 |
+| limit-cycle ripple, peak to peak (% of 8.0 V) | at most 4 | 1.66 / 1.38 | 1.39 / 1.11 | 2.17 / 2.04 |
+| supply current in regulation, 1 uA load (uA) | at most 80 | 25.4 / 27.8 | | |
+| mean output after trim (V) | 7.84 to 8.16 | 8.018 / 8.014 | 7.966 / 7.998 | 8.040 / 8.038 |
+| power-down current (uA) | at most 1 | | | 0.289 / 0.291 |
+| largest gate voltage of any MOS (V) | at most 5.5 | | | stopped / 4.50 |
+| largest voltage on one MIM (V) | at most 5.0 | 3.69 / 3.75 | 3.56 / 3.56 | stopped / 4.10 |
+| trip error before trim, 40 samples (%) | -3.75 to +3.75 | | -1.31 to +0.93 (transistors) | |
+| trip error after trim at 3.0 V and -10 C, 40 samples (%) | -1 to +1 | | -0.30 to +0.19 (transistors) | |
+| peak VOUT after a 5 us power-down (V) | at most 8.32 | 8.067 / 8.056 | 8.047 / 8.031 | 8.111 / 8.106 |
+| recovery after a 5 us power-down (us) | at most 5 | 0.12 / 0.12 | 0.15 / 0.15 | 0.21 / 0.09 |
+| EN on after a long power-down (us) | at most 1 | 0.23 / 0.23 | 0.24 / 0.24 | 0.20 / 0.20 |
+| EN runts in regulation | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| worst p+ to n-well forward bias (V) | at most 0.65 | 0.497 / 0.556 | 0.457 / 0.580 | stopped / 0.598 |
+| forward junction charge, worst half period (fC) | at most 1 | 0.000004 / 0.0002 | 0.000003 / 0.00003 | stopped / 0.006 |
+| series-pair midpoint margin (V) | at least 1.0 | 1.41 / 1.35 | 1.44 / 1.44 | stopped / 1.30 |
+| comparator offset, sigma of 40 samples (% of VOUT) | at most 0.267 | | 0.203 (transistors) | |
+| divider ratio error, sigma of 40 samples (%) | at most 0.5 | | 0.349 (transistors) | |
+| extracted core's loaded output after 60 cycles (V) | at least 8.6 | none / 12.25 | none / 10.04 | none / 14.45 |
 
-The efficiency's stretch figure of 14 % is missed (11.6 %). The model agreement row has no figure yet, because the
-model is not built.
+The stress bench on the schematic view stopped at ff on a time step too small at power-down entry, at the inner
+node of the comparator's VREF power-down stack; the same sequence completes on the extracted core in CI, and the
+fault is listed in `signoff/pending`. The trip and mismatch rows exercise the divider, mux and comparator only, which are not drawn, so they have one
+figure. The efficiency's stretch figure of 14 % is missed on the extracted core (12.55 %); the schematic's 13.95 % leaves
+out the core's wiring and bottom plates. The model agreement row has no figure,
+because the model is not built. The regulation limit cycle at each corner, from the same CI run, is shown below.
+
+![limit cycle](doc/limit_cycle.png)
+
+CI (`.ci/run`, ca12283) took 1322 s of wall time on 8 cores and about 2,600 s of processor time. On a 2-core machine
+that is at least 22 minutes; the longest single run, the stress bench at ff with 50 ps steps, takes about 16 minutes
+on one core. Both fit the 120 minutes allowed.
 
 ## Ports
 
@@ -58,16 +78,27 @@ counted at the supply that feeds the bench's bias mirror.
 
 ## Design
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one block a file. neva_core (drivers and ladder) and
-neva_bias (the macro) join them.
+The blocks are hand-written SPICE subcircuits in `cells/`, one block a file. neva_core (drivers and ladder) is drawn
+by `layout/neva_core.py`, and neva_bias (the macro) joins it with the other blocks.
 
 | block | contents |
 |---|---|
 | neva_clkgen | CLK stopped by PD at the first gate, a latch clock gate that samples EN while CLK is low, a cross-coupled NOR pair with starved delay inverters; both phases low in power-down |
-| neva_clkdrv | two slew-limited inverter chains, about 15 to 23 ns edges into the flyer rails |
-| neva_ladder | 5 diode-connected pfets with cross-coupled bulk pairs, 1.4 pF flyers, stages 3 to 5 as series pairs of 2.8 pF MIMs |
-| neva_divider | 8 MOhm res_xhigh_po string with a capacitive divider across it, a 16-tap transmission-gate mux, a foot switch and a power-down clamp |
-| neva_comp | PMOS-input two-stage comparator with hysteresis, IBIAS path opened in power-down, a bias-present detector |
+| neva_clkdrv | two inverter chains with 10 um rail nfets; into the ladder in start-up PH1 rises in 11.6 to 14.5 ns and PH2 in 7.3 to 9.4 ns (10 to 90 %), both fall in 0.6 to 1.1 ns, and the low rail stays below 5.4 % of VDD (`clk_driver`) |
+| neva_ladder | 5 diode-connected pfets with cross-coupled bulk pairs at twice the diode width, 1.4 pF flyers, stages 3 to 5 as series pairs of 2.8 pF MIMs |
+| neva_divider | 8 MOhm res_xhigh_po string with a capacitive divider across it (C_bot to the string's foot), a 16-tap NMOS mux opened in power-down, a foot switch and a power-down clamp |
+| neva_comp | PMOS-input two-stage comparator with hysteresis, a Schmitt restoring stage with regenerative feedback, the input parked at VREF and an open VREF pulled low, the IBIAS path opened in power-down, a bias-present detector |
+
+### Layout
+
+neva_core is drawn by one gdstk script, `layout/neva_core.py` (`make layout` writes `build/gds/neva_core.gds`). The
+flyers stand in one row of 14 equal 26.3 um MIM units, all oriented alike, with the met3 bottom plate on the phase
+side; each 2.8 pF MIM is two parallel units. PH1 and PH2 run the length of the row as 3 um met2 rails, with the
+drivers at their left end. Each stage's diode and bulk pair share an n-well of their own with an n-tap guard and a
+p-tap ring to VSS. The ports are labelled on met3. The cell is 418.5 x 68.8 um (28,775 um2) and is clean in Magic's
+and KLayout's DRC and matched by netgen (`signoff/neva_core.toml`).
+
+![neva_core](doc/neva_core.png)
 
 ### Ladder sizing
 
@@ -79,27 +110,53 @@ V_out(j) = V_inf - (V_inf - V_g) beta^j with beta = 1 / (1 + (1 + alpha_T) C_fly
 C_OUT = C_L + C_PMP and C_PMP = A(N) C_fly.
 
 V_T is measured on a one-stage transfer bench (`stage_transfer`) with the real driver and non-overlap, at the end of
-a half period. alpha_T and a fitted C_PMP come from the open ladder (`ladder_open`). `sizing/ladder.py` reads these
-figures (`sizing/ladder_measured.csv`) and prints its computation:
+a half period, and serves both views. alpha_T and a fitted C_PMP come from two open-loop benches into 20 pF and
+4 MOhm: `ladder_open` runs the schematic ladder, and `core_open` runs neva_core from its capacitance-only
+extraction, so the extracted alpha_T holds the device junctions as well as the wiring and bottom plates. Both read
+alpha_T from static copies whose stage nodes sit 1 V apart and see a 0.2 V step of their own rail. The rails of the
+core are internal, so `core_open` steps each rail through its driver by stepping the copy's VDD, and subtracts a
+copy with both rails low to remove what VDD couples into node 1. On the schematic core at tt this gives 0.0226,
+against 0.0228 from `ladder_open`.
 
-| corner | V_T at 2 uA (V) | V_T at 30 uA (V) | alpha_T | C_PMP / C_fly | t_7v2, equation (us) | t_7v2, ladder bench (us) |
-|---|---|---|---|---|---|---|
-| tt_3v3_27 | 0.980 | 1.058 | 0.046 | 2.01 | 6.86 | 6.77 |
-| ss_3v0_m10 | 1.054 | 1.221 | 0.041 | 2.44 | 9.94 | 9.10 |
-| ff_3v6_70 | 0.852 | 0.901 | 0.052 | 1.75 | 5.65 | 5.67 |
+To regenerate the figures and the computation, run:
+
+    make layout
+    signoff sim benches/blocks/blocks.toml stage_transfer ladder_open -j 2 --out build/sizing \
+        --corner tt_3v3_27,ss_3v0_m10,ff_3v6_70,ss_3v0_m10_caplow
+    signoff sim benches/blocks/blocks.toml core_open -j 2 --out build/sizing_core \
+        --corner tt_3v3_27,ss_3v0_m10,ff_3v6_70,ss_3v0_m10_caplow
+    python3 sizing/ladder.py --collect build/sizing build/sizing_core
+    python3 sizing/ladder.py
+
+Note that `signoff sim` empties its `--out` folder first, so every corner of a bench must be in one command. The
+figures below are from those runs at commit d76d6a8 (benches) and aea20cc (computation).
+
+| corner | V_T at 2 uA (V) | V_T at 30 uA (V) | alpha_T, schematic | alpha_T, extracted | C_PMP, schematic (pF) | C_PMP, extracted (pF) | t_7v2, schematic, equation / bench (us) | t_7v2, extracted, equation / bench (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt_3v3_27 | 0.968 | 1.050 | 0.023 | 0.057 | 1.52 | 1.04 | 6.29 / 6.37 | 6.35 / 6.48 |
+| ss_3v0_m10 | 1.012 | 1.211 | 0.018 | 0.048 | 2.46 | 2.11 | 8.83 / 8.47 | 9.24 / 8.89 |
+| ff_3v6_70 | 0.848 | 0.895 | 0.027 | 0.065 | 0.90 | 0.24 | 5.24 / 5.38 | 5.18 / 5.38 |
+| ss_3v0_m10_caplow | 0.995 | 1.149 | 0.022 | 0.061 | 1.13 | 0.66 | 10.10 / 10.37 | 10.59 / 10.99 |
+
+The extracted alpha_T rises from about 0.04 on stages 1 and 2 to 0.07 on stage 5, because the upper MIM of each
+series pair has its bottom plate on the midpoint. The fitted C_PMP scatters between corners because it comes from
+the ratio of two 20-cycle gains near beta = 0.985, but with alpha_T it reproduces the benches' start-up within 5 %.
 
 N is the least stage count whose loaded V_inf at ss, 3.0 V and -10 C reaches 8.6 V (8.3 V at code 1111, with
-0.3 V to spare). N = 4 gives 8.39 V and N = 5 gives 10.02 V, so N = 5. C_fly is the least flyer that starts the
-output to 7.2 V at ss within 10.5 us (9.97 us at 1.4 pF), and the per-cycle step at ff stays below 0.10 V
-(0.079 V). The comparator is sized from gm/ID tables (`sizing/gmid.py`, `sizing/comp.py`) and the clock drivers
-from an inverter delay table (`sizing/delay_table.py`). The tables in `sizing/tables/` and the measured ladder
-figures are generated files, each marked with its generator.
+0.3 V to spare). On the extracted core N = 4 gives 8.16 V and N = 5 gives 9.74 V, so N = 5 still holds. C_fly is
+the least flyer that starts the output to 7.2 V at ss within 10.5 us, with the per-cycle step at ff below 0.10 V.
+That is 1.3 pF on the extracted figures (1.2 pF on the schematic, which carries no wire loads). The drawn flyer of
+1.4 pF is kept, because it starts up at ss in 9.24 us with a step of 0.086 V at ff and holds the ss crossing with
+capacitance low to 10.99 us on the open-loop bench, where 1.3 pF would need 11.63 us. `sizing/ladder.py` fails when
+the drawn ladder misses either rule in either view. The comparator is sized from gm/ID tables (`sizing/gmid.py`,
+`sizing/comp.py`) and the clock drivers from an inverter delay table (`sizing/delay_table.py`). The tables in
+`sizing/tables/` and the measured ladder figures are generated files, each marked with its generator.
 
 ## Using it
 
-You need the tools of this machine: ngspice, Python 3 with NumPy, the sky130A PDK under `PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine: ngspice, Magic, Netgen, KLayout, Python 3 with NumPy and gdstk, the sky130A
+PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the macro at typical (start-up, then regulation, figures printed and `doc/typical.png` written):
 
@@ -111,29 +168,55 @@ Pass the tests:
 
 `make signoff` runs the whole sign-off, and `.ci/run` is the continuous-integration script. The designers' block
 benches run with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` (`make blocks` runs them all at
-typical).
+typical), and their results are recorded in `doc/block_benches.md`. `make crossings` runs each block's shortest bench
+at the crossings of the specification's ranges and writes `doc/crossings.md`. `make limit-cycle` runs the reg bench
+at the three corners and plots `doc/limit_cycle.png`.
 
 ## Verification
 
-The sign-off configuration is `signoff/neva_bias.toml`. It includes the locked limits and lists the leaf blocks and
-the benches. Each bench prints its figures as `name = number`.
+Two configurations are signed off. `signoff/neva_core.toml` (kind analog) judges the drawn core: DRC in Magic and
+KLayout, LVS in netgen, its capacitance-only extraction, the row core_loaded_output (the extracted core's loaded
+output after 60 cycles at every corner, at least 8.6 V) and the layout fault. `signoff/neva_bias.toml` (kind models)
+includes the locked limits and lists the leaf blocks and the drawn core, whose extraction every macro bench
+simulates. Each bench prints its figures as `name = number`.
 
 | bench | kind | what it does |
 |---|---|---|
-| startup | deck | 50 us of power-down with VOUT held at 0 V, then release and start-up into 20 pF; time to 7.2 V, efficiency and each supply branch's energy |
-| reg | deck | start-up and at least 10 limit cycles at code 1000; mean, ripple and supply current over whole limit cycles |
-| pd | deck | the macro in power-down from its settled output; the last 10 us of 30 us, VDD and IBIAS currents apart |
-| stress | command | start-up at code 1111, a drop to 0000 that idles the pump, the burst after it, power-down entry; 50 ps steps; largest gate voltage of every MOS and voltage of every MIM |
-| trim | command | production trim of the whole macro at the corner's process, 3.3 V and 27 C, then the code held at the corner |
+| startup | deck | 50 us of power-down with VOUT held at 0 V, then release and start-up into 20 pF; time to 7.2 V, efficiency and each supply branch's energy; the release is read from the PD record |
+| reg | deck | start-up and at least 10 limit cycles at code 1000; mean, ripple and supply current over whole limit cycles, and the EN runts |
+| pd | deck | the macro in power-down from its settled output, set by a hold switch; the last 10 us of 30 us, VDD and IBIAS currents apart; refuses a window in which VOUT still moves |
+| pd_pulse | deck | regulation, 5 us of power-down, release; peak VOUT after release and the time until every limit-cycle mean stays inside 7.84 to 8.16 V |
+| pd_release | deck | divider and comparator after 50 us of power-down with VOUT at 0 V; time until EN enables the pump, the tap error at release and the top tap in power-down |
+| stress | command | start-up at code 1111, a drop to 0000 that idles the pump, the burst after it, power-down entry; 50 ps steps at ff_3v6_70 and adaptive steps elsewhere; largest gate voltage of every MOS and voltage of every MIM, each midpoint over the whole run with its margin, worst p+ to n-well forward bias and forward junction charge per half period |
+| trim | command | production trim of the whole macro at the corner's process, 3.3 V and 27 C, each reading released from a held output, then the code held at the corner |
 | trip_mc | command | divider, mux and comparator on a slow triangle, one mismatch sample a run; error before trim and after trim at the corner |
+| comp_offset_mc | deck | comparator offset from a slow triangle, one mismatch sample a run, 40 samples at ss |
+| div_ratio_mc | deck | divider ratio error at code 1000, one mismatch sample a run, 40 samples at ss |
 
-The trim procedure (`trim/search.py`) binary-searches the code on measured output, measures the result and its two
-neighbours, and keeps the best code of all that it measured. The whole-macro figures are computed by
-`measure/post.py`, and the stress maxima by `benches/stress.py` with `measure/netlist.py`. Their tests are in
-`tests/`.
+The rows of the project's own, beside the locked ones:
+
+| row | figure | limit | corners |
+|---|---|---|---|
+| enable_after_long_power_down | pd_release.en_on_us | at most 1 us | every |
+| power_down_pulse_peak | pd_pulse.vout_peak_v | at most 8.32 V | every |
+| power_down_pulse_recovery | pd_pulse.recover_us | at most 5 us | every |
+| enable_runts | reg.en_runts | 0 | every |
+| well_forward_bias | stress.well_fwd_max_v | at most 0.65 V | every |
+| well_forward_charge | stress.well_qfwd_edge_fc | at most 1 fC a half period | every |
+| midpoint_margin | stress.midpoint_margin_v | at least 1.0 V | every |
+| comparator_offset_sigma | comp_offset_mc.offset_pct | sigma at most 0.267 % | ss, 40 samples |
+| divider_ratio_sigma | div_ratio_mc.ratio_err_pct | sigma at most 0.5 % | ss, 40 samples |
+
+The trim procedure (`trim/search.py`, `trim/production.py`) binary-searches the code on measured output, measures the
+result and its two neighbours, keeps the best code of all that it measured, and then reads the held code at the
+corner. The whole-macro figures are computed by `measure/post.py` and `measure/mode.py`, the trip errors by
+`measure/trip.py`, and the stress maxima by `benches/stress.py` with `measure/netlist.py` and `measure/stress.py`.
+Their tests are in `tests/`.
 
 The design review is kept in `doc/design_review.rst`, and each design failure met so far in `doc/design_notes.md`.
 
 ## Open items
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints.
+What is not met or not built yet stands in `signoff/pending`, which CI prints on every exit: the model and its
+agreement row, the datasheet, the three circuit faults that come with the model, the efficiency stretch row, the
+0.4 V well-bias bound, the comparator's 40 ns delay line, the drivers' 0.3 pF budget and two crossing runs.
