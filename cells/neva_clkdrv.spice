@@ -11,7 +11,8 @@ xn1a d1 P1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=
 * The pfet sets the rise. Into the ladder in start-up (clk_driver) PH1 rises in 12.9 ns (10 to 90 %) at tt,
 * 14.5 ns at ss and 11.6 ns at ff, and falls in 1.0 ns at every corner.
 * The nfet is wide so that it holds the low rail while the other rail pumps charge through the diodes. The
-* low rail then stays below 5.4 % of VDD (ff) and undershoots VSS by at most 0.17 V (ff); with 2.5 um it
+* low rail then stays below 5.4 % of VDD at the three sign-off corners (6.6 % at ff, 3.0 V and 70 C) and
+* undershoots VSS by at most 0.18 V; with 2.5 um it
 * rebounded to 24 % of VDD at tt.
 xp1b PH1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 xn1b PH1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21

@@ -57,7 +57,8 @@ specification's power-up starts from 0 V, so the bench now holds VOUT at 0 V wit
 
 With a 2.5 um rail nfet, the transfer current through the diodes lifted the held rail to 24 % of VDD at tt while the
 other rail rose, so both rails sat above 10 % together. The rail nfets are now 10 um wide, and on `clk_driver` into
-the ladder in start-up the low rail stays below 5.4 % of VDD and undershoots VSS by at most 0.17 V at every corner.
+the ladder in start-up the low rail stays below 5.4 % of VDD at the three sign-off corners and 6.6 % at the fast,
+3.0 V and 70 C crossing, and undershoots VSS by at most 0.18 V.
 The fall is then set by the pre-driver, which also cut the undershoot.
 
 ## Comparator bias diode stopped the simulator
