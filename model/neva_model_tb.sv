@@ -1,0 +1,233 @@
+// NEVA-BIAS pump model testbench
+
+module neva_model_tb #(
+  parameter int STAGES = 5
+) (
+  input logic clk
+);
+
+  localparam real NEVER = 1.0e3;
+  localparam real OPEN = 1.0e30;
+
+  // Closed-form check: cycle counts within 3 % plus one cycle of the recursion. On the ideal ladder the nodal
+  // model and eqs. 2.6 and 2.7 differ by at most 1.4 % in cycles (C_PMP is itself an approximation, within 7 %
+  // for N >= 5), and counting whole cycles adds one. A factor of 2 in C_fly or C_OUT moves the count by 40 to
+  // 100 %.
+  localparam real CYCLE_TOLERANCE = 0.03;
+
+  // Output against eq. 2.5 on the way up, as a share of the swing; the nodal model's early cycles run up to 1 %
+  // ahead, because the closed form assumes that the inner nodes already carry their steady profile
+  localparam real SWING_TOLERANCE = 0.02;
+
+  // Open-loop output with V_T and alpha_T, where both models meet exactly; 1 mV is far below the 0.7 V that a
+  // factor of 2 in alpha_T moves it
+  localparam real VINF_TOLERANCE_V = 1.0e-3;
+
+  // Ideal efficiency against eq. 2.9 with C_fly / C_L = 1 / 400, where the inner nodes hold about 0.6 % of the
+  // charge; a factor of 2 anywhere in the energy count fails by 50 %
+  localparam real EFFICIENCY_TOLERANCE = 0.02;
+
+  // Bench parameters, typical values unless a plusarg sets them
+  real vdd, t_half, c_fly, alpha_t, c_out, c_load, r_load, vt_zero, r_diode;
+  real trip_up, trip_down, delay_off, delay_on, t_wake, i_comp_on, i_comp_off, e_cycle, v_target, vt_shift;
+  int  ticks, cycles, errors;
+  logic rst;
+  int  tick;
+
+  function automatic real plusarg(string name, real fallback);
+    real value;
+    if ($value$plusargs({name, "=%f"}, value)) return value;
+    return fallback;
+  endfunction
+
+  initial begin
+    vdd = plusarg("vdd", 3.3);
+    t_half = plusarg("t_half", 50e-9);
+    c_fly = plusarg("c_fly", 1.4e-12);
+    alpha_t = plusarg("alpha_t", 0.04);
+    c_load = plusarg("c_load", 20e-12);
+    c_out = plusarg("c_out", 20.3e-12);
+    r_load = plusarg("r_load", 4e6);
+    vt_zero = plusarg("vt_zero", 0.9);
+    r_diode = plusarg("r_diode", 5e3);
+    trip_up = plusarg("trip_up", 8.04);
+    trip_down = plusarg("trip_down", 8.00);
+    delay_off = plusarg("delay_off", 50e-9);
+    delay_on = plusarg("delay_on", 50e-9);
+    t_wake = plusarg("t_wake", 0.2e-6);
+    i_comp_on = plusarg("i_comp_on", 10e-6);
+    i_comp_off = plusarg("i_comp_off", 10e-6);
+    e_cycle = plusarg("e_cycle", 4e-12);
+    v_target = plusarg("v_target", 7.2);
+    vt_shift = plusarg("vt_shift", 0.02);
+    ticks = int'(plusarg("ticks", 8000));
+    cycles = int'(plusarg("cycles", 10));
+    errors = 0;
+  end
+
+  // Ideal ladder parameters
+  real ideal_vdd, ideal_cload, ideal_vinf, ideal_cpmp, ideal_beta, a_of_n;
+  real small_cfly;
+  real vinf_vt, vinf_alpha, vinf_exact;
+  initial begin
+    ideal_vdd = 3.3;
+    ideal_cload = 20e-12;
+    a_of_n = (STAGES % 2 == 0) ? (4.0 * STAGES * STAGES + 3.0 * STAGES + 2.0) / (12.0 * (STAGES + 1))
+                               : (4.0 * STAGES * STAGES - STAGES - 3.0) / (12.0 * STAGES);
+    ideal_cpmp = a_of_n * 1.4e-12;
+    ideal_beta = 1.0 / (1.0 + 1.4e-12 / (STAGES * (ideal_cload + ideal_cpmp)));
+    ideal_vinf = (STAGES + 1) * ideal_vdd;
+    small_cfly = ideal_cload / 400.0;
+    vinf_vt = 1.0;
+    vinf_alpha = 0.05;
+    vinf_exact = STAGES * (ideal_vdd / (1.0 + vinf_alpha) - vinf_vt) + ideal_vdd - vinf_vt;
+  end
+
+  // Shared outputs of the instances
+  logic reached [0:5];
+  real  t_reached [0:5], e_load [0:5], e_pump [0:5], e_drive [0:5], e_comp [0:5];
+  real  vout_mean [0:5], ripple_pp [0:5], vout [0:5], time_now [0:5];
+  int   cycle_count [0:5];
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic enable [0:5];
+  /* verilator lint_on UNUSEDSIGNAL */
+  real  vt_of [0:2];
+  assign vt_of[0] = vt_zero;
+  assign vt_of[1] = vt_zero - vt_shift;
+  assign vt_of[2] = vt_zero + vt_shift;
+
+  // Bench instances at V_T, V_T - shift and V_T + shift
+  for (genvar k = 0; k < 3; k++) begin : bench
+    neva_pump #(.STAGES(STAGES)) model (
+      .clk, .rst, .vdd, .t_half, .c_fly, .alpha_t, .c_out, .r_load, .vt_zero(vt_of[k]), .r_diode,
+      .v_start(0.0), .c_load, .trip_up, .trip_down, .delay_off, .delay_on, .t_wake, .i_comp_on, .i_comp_off,
+      .e_cycle, .v_target, .reached(reached[k]), .t_reached(t_reached[k]), .e_load(e_load[k]),
+      .e_pump(e_pump[k]), .e_drive(e_drive[k]), .e_comp(e_comp[k]), .cycles, .vout_mean(vout_mean[k]),
+      .ripple_pp(ripple_pp[k]), .cycle_count(cycle_count[k]), .vout(vout[k]), .time_now(time_now[k]),
+      .enable(enable[k]));
+  end
+
+  // Ideal ladder for the closed form, pre-charged to VDD
+  neva_pump #(.STAGES(STAGES)) ideal (
+    .clk, .rst, .vdd(ideal_vdd), .t_half(50e-9), .c_fly(1.4e-12), .alpha_t(0.0), .c_out(ideal_cload),
+    .r_load(OPEN), .vt_zero(0.0), .r_diode(0.0), .v_start(ideal_vdd), .c_load(ideal_cload), .trip_up(NEVER),
+    .trip_down(0.0), .delay_off(0.0), .delay_on(0.0), .t_wake(0.0), .i_comp_on(0.0), .i_comp_off(0.0),
+    .e_cycle(0.0), .v_target(NEVER), .reached(reached[3]), .t_reached(t_reached[3]), .e_load(e_load[3]),
+    .e_pump(e_pump[3]), .e_drive(e_drive[3]), .e_comp(e_comp[3]), .cycles, .vout_mean(vout_mean[3]),
+    .ripple_pp(ripple_pp[3]), .cycle_count(cycle_count[3]), .vout(vout[3]), .time_now(time_now[3]),
+    .enable(enable[3]));
+
+  // Open-loop ladder with V_T and alpha_T into a small output
+  neva_pump #(.STAGES(STAGES)) open_loop (
+    .clk, .rst, .vdd(ideal_vdd), .t_half(50e-9), .c_fly(1.4e-12), .alpha_t(vinf_alpha), .c_out(2e-12),
+    .r_load(OPEN), .vt_zero(vinf_vt), .r_diode(0.0), .v_start(0.0), .c_load(2e-12), .trip_up(NEVER),
+    .trip_down(0.0), .delay_off(0.0), .delay_on(0.0), .t_wake(0.0), .i_comp_on(0.0), .i_comp_off(0.0),
+    .e_cycle(0.0), .v_target(NEVER), .reached(reached[4]), .t_reached(t_reached[4]), .e_load(e_load[4]),
+    .e_pump(e_pump[4]), .e_drive(e_drive[4]), .e_comp(e_comp[4]), .cycles, .vout_mean(vout_mean[4]),
+    .ripple_pp(ripple_pp[4]), .cycle_count(cycle_count[4]), .vout(vout[4]), .time_now(time_now[4]),
+    .enable(enable[4]));
+
+  // Ideal ladder with small flyers for the efficiency, to 80 % of the swing
+  neva_pump #(.STAGES(STAGES)) small_flyer (
+    .clk, .rst, .vdd(ideal_vdd), .t_half(50e-9), .c_fly(small_cfly), .alpha_t(0.0), .c_out(ideal_cload),
+    .r_load(OPEN), .vt_zero(0.0), .r_diode(0.0), .v_start(ideal_vdd), .c_load(ideal_cload), .trip_up(NEVER),
+    .trip_down(0.0), .delay_off(0.0), .delay_on(0.0), .t_wake(0.0), .i_comp_on(0.0), .i_comp_off(0.0),
+    .e_cycle(0.0), .v_target(ideal_vdd + 0.8 * (ideal_vinf - ideal_vdd)), .reached(reached[5]),
+    .t_reached(t_reached[5]), .e_load(e_load[5]), .e_pump(e_pump[5]), .e_drive(e_drive[5]),
+    .e_comp(e_comp[5]), .cycles, .vout_mean(vout_mean[5]), .ripple_pp(ripple_pp[5]),
+    .cycle_count(cycle_count[5]), .vout(vout[5]), .time_now(time_now[5]), .enable(enable[5]));
+
+  // Closed-form bookkeeping
+  real  levels [0:3] = '{0.3, 0.5, 0.7, 0.9};
+  int   transfers;
+  int   level_cycle [0:3];
+  real  ideal_last, worst_swing;
+
+  assign rst = (tick == 0);
+
+  always_ff @(posedge clk) begin
+    real closed, deviation;
+    tick <= tick + 1;
+    if (tick == 0) begin
+      transfers <= 0;
+      ideal_last <= ideal_vdd;
+      worst_swing <= 0.0;
+      for (int k = 0; k < 4; k++) level_cycle[k] <= 0;
+    end else begin
+      // Count output transfers of the ideal ladder, which has no load, so its output moves only on them
+      if (vout[3] != ideal_last) begin
+        closed = ideal_vinf - (ideal_vinf - ideal_vdd) * ideal_beta ** (transfers + 1);
+        deviation = (vout[3] - closed) / (ideal_vinf - ideal_vdd);
+        if (deviation < 0.0) deviation = -deviation;
+        if (deviation > worst_swing) worst_swing <= deviation;
+        for (int k = 0; k < 4; k++)
+          if (level_cycle[k] == 0 && vout[3] >= ideal_vdd + levels[k] * (ideal_vinf - ideal_vdd))
+            level_cycle[k] <= transfers + 1;
+        transfers <= transfers + 1;
+        ideal_last <= vout[3];
+      end
+    end
+    if (tick == ticks) finish_run();
+  end
+
+  function automatic real magnitude(real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  task automatic check(string name, logic pass, string detail);
+    $display("check %s: %s (%s)", name, pass ? "pass" : "FAIL", detail);
+    if (!pass) errors++;
+  endtask
+
+  task automatic finish_run();
+    real expected, ideal_eff, model_eff;
+    string label [0:2] = '{"", "_vt_low", "_vt_high"};
+
+    // Hold the model to the closed form
+    for (int k = 0; k < 4; k++) begin
+      expected = $ln(1.0 - levels[k]) / $ln(ideal_beta);
+      check($sformatf("closed_form_cycles_%0d", $rtoi(100 * levels[k] + 0.5)),
+            level_cycle[k] > 0 && magnitude(level_cycle[k] - expected) <= CYCLE_TOLERANCE * expected + 1.0,
+            $sformatf("model %0d, eq. 2.6 %.2f", level_cycle[k], expected));
+    end
+    check("closed_form_output", worst_swing <= SWING_TOLERANCE,
+          $sformatf("worst %.4f of the swing over %0d cycles", worst_swing, transfers));
+    check("open_loop_output", magnitude(vout[4] - vinf_exact) <= VINF_TOLERANCE_V,
+          $sformatf("model %.4f V, eq. 2.5 %.4f V", vout[4], vinf_exact));
+    ideal_eff = (e_load[5] > 0.0) ? e_load[5] / e_pump[5] : 0.0;
+    model_eff = (ideal_vdd + 0.8 * (ideal_vinf - ideal_vdd) + ideal_vdd) / (2.0 * (STAGES + 1) * ideal_vdd);
+    check("ideal_efficiency", reached[5] && magnitude(ideal_eff / model_eff - 1.0) <= EFFICIENCY_TOLERANCE,
+          $sformatf("model %.4f, eq. 2.9 %.4f", ideal_eff, model_eff));
+
+    // Print the bench figures
+    for (int k = 0; k < 3; k++)
+      if (reached[k]) $display("t_7v2%s_us = %.6g", label[k], 1e6 * t_reached[k]);
+      else $display("t_7v2%s_us = %.6g", label[k], 1e6 * time_now[k]);
+    $display("vt_shift_v = %.6g", vt_shift);
+    if (reached[0]) begin
+      $display("eff_pct = %.6g", 100.0 * e_load[0] / (e_pump[0] + e_drive[0] + e_comp[0]));
+      $display("e_load_nj = %.6g", 1e9 * e_load[0]);
+      $display("e_pump_nj = %.6g", 1e9 * e_pump[0]);
+      $display("e_drive_nj = %.6g", 1e9 * e_drive[0]);
+      $display("e_comp_nj = %.6g", 1e9 * e_comp[0]);
+      $display("supply_energy_nj = %.6g", 1e9 * (e_pump[0] + e_drive[0] + e_comp[0]));
+    end
+    if (cycle_count[0] > cycles) begin
+      $display("vout_mean_v = %.6g", vout_mean[0]);
+      $display("ripple_pp_pct = %.6g", 100.0 * ripple_pp[0] / 8.0);
+      $display("limit_cycles = %0d", cycle_count[0]);
+    end else begin
+      $display("model: %0d limit cycles, %0d needed", cycle_count[0], cycles + 1);
+      errors++;
+    end
+    if (!reached[0]) begin
+      $display("model: the output stays below %.3g V", v_target);
+      errors++;
+    end
+
+    if (errors > 0) $fatal(1, "model: %0d checks failed", errors);
+    $display("model: every check passed");
+    $finish;
+  endtask
+
+endmodule
