@@ -4,11 +4,11 @@ CONFIG := signoff/neva_bias.toml
 CORNER ?= tt_3v3_27
 PYTHON ?= python3
 
-.PHONY: all build sizing layout typical test signoff blocks crossings limit-cycle clean
+.PHONY: all build sizing layout model model-test model-sweep typical test signoff blocks crossings limit-cycle clean
 
 all: build test
 
-build: sizing layout
+build: sizing layout model
 
 sizing:
 	$(PYTHON) sizing/gmid.py
@@ -18,13 +18,25 @@ sizing:
 layout:
 	$(PYTHON) layout/neva_core.py --out build/gds/neva_core.gds
 
+# real-number pump model, built by Verilator
+model:
+	$(PYTHON) -m measure.model build build/model
+
+# closed-form checks of the model and its V_T spread at typical values
+model-test: model
+	build/model/obj_n5/neva_model
+
+# start-up and efficiency over stage count, flyer, supply and temperature, written to doc/model_sweep.md
+model-sweep:
+	$(PYTHON) scripts/model_sweep.py --out doc/model_sweep.md
+
 # start-up and regulation at typical, figures printed and a plot written
 typical:
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 	signoff sim $(CONFIG) reg --corner $(CORNER)
 	$(PYTHON) scripts/plot_typical.py --corner $(CORNER) --out doc/typical.png
 
-test:
+test: model-test
 	$(PYTHON) -m pytest -q
 
 signoff:
