@@ -49,7 +49,7 @@ def plusargs(parameters):
     return arguments
 
 
-def run(binary, parameters, log=print):
+def run(binary, parameters, log=print, required=("t_7v2_us", "eff_pct", "vout_mean_v", "ripple_pp_pct")):
     """Run the model with its parameters; a failed check or a missing figure fails."""
     result = subprocess.run([binary] + plusargs(parameters), capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -58,7 +58,7 @@ def run(binary, parameters, log=print):
             log(line)
     if result.returncode != 0:
         raise MeasureError(f"the model exited with {result.returncode}: {output.strip()[-500:]}")
-    return parse_figures(output, ["t_7v2_us", "eff_pct", "vout_mean_v", "ripple_pp_pct"])
+    return parse_figures(output, ["reached"] + list(required))
 
 
 def parse_figures(text, required=()):

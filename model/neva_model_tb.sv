@@ -30,7 +30,7 @@ module neva_model_tb #(
   // Bench parameters, typical values unless a plusarg sets them
   real vdd, t_half, c_fly, alpha_t, c_out, c_load, r_load, vt_zero, r_diode;
   real trip_up, trip_down, delay_off, delay_on, t_wake, i_comp_on, i_comp_off, e_cycle, v_target, vt_shift;
-  int  ticks, cycles, errors;
+  int  ticks, cycles, errors, strict;
   logic rst;
   int  tick;
 
@@ -62,6 +62,7 @@ module neva_model_tb #(
     vt_shift = plusarg("vt_shift", 0.02);
     ticks = int'(plusarg("ticks", 8000));
     cycles = int'(plusarg("cycles", 10));
+    strict = int'(plusarg("strict", 1));
     errors = 0;
   end
 
@@ -212,17 +213,18 @@ module neva_model_tb #(
       $display("e_comp_nj = %.6g", 1e9 * e_comp[0]);
       $display("supply_energy_nj = %.6g", 1e9 * (e_pump[0] + e_drive[0] + e_comp[0]));
     end
+    $display("reached = %0d", reached[0]);
     if (cycle_count[0] > cycles) begin
       $display("vout_mean_v = %.6g", vout_mean[0]);
       $display("ripple_pp_pct = %.6g", 100.0 * ripple_pp[0] / 8.0);
       $display("limit_cycles = %0d", cycle_count[0]);
     end else begin
       $display("model: %0d limit cycles, %0d needed", cycle_count[0], cycles + 1);
-      errors++;
+      if (strict != 0) errors++;
     end
     if (!reached[0]) begin
       $display("model: the output stays below %.3g V", v_target);
-      errors++;
+      if (strict != 0) errors++;
     end
 
     if (errors > 0) $fatal(1, "model: %0d checks failed", errors);

@@ -1,0 +1,68 @@
+# Pump model
+
+`neva_pump.sv` is a real-number model of the regulated pump. It steps the stage nodes once every half clock
+period, following the half-cycle nodal model of "On-chip Switched-Capacitor DC-DC converter for CMUT Biasing"
+(section 2.2, eqs. 2.11 to 2.17), extended to this ladder. Each of the N stage nodes carries its flyer C_fly and
+a top-plate parasitic alpha_T·C_fly to ground. The output node carries the 20 pF load and the divider's
+capacitance, and between steps it decays through the 8 MOhm load in parallel with the divider string.
+
+## Half-cycle step
+
+When a phase rises, every node on that rail steps by VDD/(1 + alpha_T) and every node on the other rail falls by
+the same amount. Each diode whose forward drop then exceeds V_T shares charge between its two nodes until the
+drop is V_T. The drop depends on the charge q that the diode moves, through the stage current q/T, as measured
+on the one-stage transfer bench at two currents:
+
+V_T(q) = vt_zero + r_diode · q / T
+
+The input diode charges node 1 from VDD, and the supply pays VDD·q for it. A driver that lifts a flyer's bottom
+plate pays VDD·C_fly·(VDD − ΔV_top) over that half period, so the top-plate parasitic costs energy as it does in
+the circuit. The drivers' own switched capacitance, the bottom plates, the rails and the clock generator are one
+energy per cycle, read from the held-core run.
+
+The clock gate follows neva_clkgen. After power-down, P1 rises at release and holds until EN arrives. Then P2
+runs in every clock-high half in which the latched EN is high, and P1 runs in every clock-low half. With EN low
+the ladder rests with P1 high. The comparator switches off when the output steps above the upper trip point, and
+on where the decay crosses the lower one. The gate sees each change after the measured delay of its direction.
+The comparator's current in each state, IBIAS included, is charged to the supply every half period. The model
+uses no timing construct, and time is a real that grows by one half period a step.
+
+## Parameters
+
+The testbench `neva_model_tb.sv` reads every parameter as a plusarg (for example `+vt_zero=0.96`), with typical
+values where none is given.
+
+| plusarg | meaning | unit |
+|---|---|---|
+| vdd | supply | V |
+| t_half | half clock period | s |
+| c_fly, alpha_t | flyer and its top-plate ratio | F, 1 |
+| c_load, c_out | load capacitor, and all capacitance on the output | F |
+| r_load | 8 MOhm in parallel with the divider string | Ohm |
+| vt_zero, r_diode | V_T at zero current and its slope against the stage current | V, Ohm |
+| trip_up, trip_down | comparator trip points on the output | V |
+| delay_off, delay_on | delay from the output's crossing to EN falling and rising | s |
+| t_wake | EN after PD release from a long power-down | s |
+| i_comp_on, i_comp_off | comparator and bias current with EN high and low | A |
+| e_cycle | drivers and clock generator, energy a clock cycle | J |
+| v_target, vt_shift | start-up level, and the V_T shift of the two extra instances | V |
+| ticks, cycles, strict | half periods to run, limit cycles to average, and whether an unreached target fails | 1 |
+
+It prints `name = number` lines: `t_7v2_us` at V_T and at V_T ± vt_shift, `eff_pct`, the energy of each branch
+up to 7.2 V (`e_load_nj`, `e_pump_nj`, `e_drive_nj`, `e_comp_nj`), and the limit cycle's `vout_mean_v` and
+`ripple_pp_pct` over the last ten cycles.
+
+## Checks
+
+The testbench also runs three ideal ladders and exits non-zero on any miss:
+
+| check | reference | tolerance |
+|---|---|---|
+| closed_form_cycles_30 to _90 | cycles to 30 to 90 % of the swing, eqs. 2.5 and 2.6 with C_PMP = A(N)·C_fly (eq. 2.7), V_T = 0, alpha_T = 0 | 3 % plus one cycle |
+| closed_form_output | output on every cycle against eq. 2.5 | 2 % of the swing |
+| open_loop_output | V_inf = N·(VDD/(1 + alpha_T) − V_T) + VDD − V_T at V_T = 1 V, alpha_T = 0.05 | 1 mV |
+| ideal_efficiency | eq. 2.9 with C_fly/C_L = 1/400 | 2 % |
+
+Run `make model-test` to build the model and run these checks with typical values. The model bench
+(`signoff sim signoff/neva_bias.toml model --corner CORNER`) builds its own copy in the run folder and feeds it
+from the block runs at that corner.
