@@ -21,8 +21,9 @@ LOAD_F = 20e-12
 LEAK_OHM = 8e6
 TARGET_V = 7.2
 
-# Transfer currents of the one-stage bench: regulation and start-up
-TRANSFER_CURRENTS_A = (2e-6, 30e-6)
+# Transfer currents of the one-stage bench, from regulation to the first cycles of start-up
+TRANSFER_CURRENTS_A = (2e-6, 8e-6, 30e-6, 60e-6)
+MEASURE_AFTER_S = 4.85e-6
 
 # Open core: output samples of cycles 10, 30 and 50 after release, and two held windows of ten cycles
 CORE_RELEASE_S = 100e-9
@@ -82,17 +83,31 @@ def ladder_prefix(corner):
 
 
 def transfer_parameters(corner):
-    columns = ["v(xlow.a)", "v(xlow.b)", "v(xlow.p1)", "v(xhigh.a)", "v(xhigh.b)", "v(xhigh.p1)"]
-    table = simulate("transfer", corner, ["neva_clkdrv"], columns,
-                     i_low=f"{TRANSFER_CURRENTS_A[0]:g}", i_high=f"{TRANSFER_CURRENTS_A[1]:g}")
+    # Start each copy near its settled levels, which fall further below the pumped ones as the current grows
+    copies, starts, saved = [], [], []
+    for k, current in enumerate(TRANSFER_CURRENTS_A):
+        copies.append(f"XSTAGE{k} clk pd en u vdd 0 transfer_stage iload={current:g}")
+        share = (current - 2e-6) / 28e-6
+        starts.append(f".ic v(xstage{k}.a)={{2*vdd-{1 + 0.2 * share:.3f}}} v(xstage{k}.b)={{3*vdd-{1.5 + share:.3f}}} "
+                      f"v(xstage{k}.c)={{4*vdd-{2.5 + 2.5 * share:.3f}}}")
+        saved += [f"v(xstage{k}.a)", f"v(xstage{k}.b)", f"v(xstage{k}.p1)", f"i(v.xstage{k}.vsense)"]
+    table = simulate("transfer", corner, ["neva_clkdrv"], saved, stages="\n".join(copies),
+                     starts="\n".join(starts), saved=" ".join(saved))
 
-    # Read the drop where the last transfer half period ends
+    # Pair the drop where the last transfer half period ends with the current of that same period
+    # The low-current copies settle slowly through their 10 pF reservoir, so their current is read, not assumed.
     half = corner.vdd / 2
-    low = model.drop_at_edge(table, "v(xlow.a)", "v(xlow.b)", "v(xlow.p1)", half, 4.85e-6)
-    high = model.drop_at_edge(table, "v(xhigh.a)", "v(xhigh.b)", "v(xhigh.p1)", half, 4.85e-6)
-    line = model.diode_line([(TRANSFER_CURRENTS_A[0], low), (TRANSFER_CURRENTS_A[1], high)], PERIOD_S)
-    return {"vt_low_current_v": low, "vt_high_current_v": high, "vt_zero_v": line["vt_zero_v"],
-            "r_diode_kohm": line["r_diode_kohm"]}
+    points = []
+    for k in range(len(TRANSFER_CURRENTS_A)):
+        a, b, clock = f"v(xstage{k}.a)", f"v(xstage{k}.b)", f"v(xstage{k}.p1)"
+        current = model.stage_current(table, f"i(v.xstage{k}.vsense)", clock, half, MEASURE_AFTER_S, PERIOD_S)
+        points.append((current, model.drop_at_edge(table, a, b, clock, half, MEASURE_AFTER_S)))
+    currents, drops = model.transfer_curve(points)
+    figures = {}
+    for k, (current, drop) in enumerate(zip(currents, drops)):
+        figures[f"vt_current{k}_ua"] = 1e6 * current
+        figures[f"vt_drop{k}_v"] = drop
+    return figures
 
 
 def core_parameters(corner):
@@ -211,6 +226,14 @@ def transistor_startup(corner):
     return figures
 
 
+def vt_plusargs(transfer):
+    arguments = {}
+    for k in range(len(TRANSFER_CURRENTS_A)):
+        arguments[f"vt_current{k}"] = 1e-6 * transfer[f"vt_current{k}_ua"]
+        arguments[f"vt_drop{k}"] = transfer[f"vt_drop{k}_v"]
+    return arguments
+
+
 def model_parameters(corner, transfer, core, comp):
     r_divider = 1e6 * comp["r_divider_mohm"]
     return {
@@ -221,8 +244,7 @@ def model_parameters(corner, transfer, core, comp):
         "c_load": LOAD_F,
         "c_out": LOAD_F + 1e-12 * comp["c_divider_pf"],
         "r_load": LEAK_OHM * r_divider / (LEAK_OHM + r_divider),
-        "vt_zero": transfer["vt_zero_v"],
-        "r_diode": 1e3 * transfer["r_diode_kohm"],
+        **vt_plusargs(transfer),
         "trip_up": comp["trip_up_v"],
         "trip_down": comp["trip_down_v"],
         "delay_off": 1e-9 * comp["delay_off_ns"],

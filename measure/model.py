@@ -93,23 +93,32 @@ def drop_at_edge(table, upper, lower, clock, level, after):
     return float(np.interp(edge, t, table[upper]) - np.interp(edge, t, table[lower]))
 
 
-def diode_line(points, period):
-    """V_T = vt_zero + r_diode * I through two transfer points (current, drop), given in either order.
+def stage_current(table, meter, clock, level, after, period):
+    """Mean current through the stage over the clock period that ends where the clock falls through level."""
+    t = table["time"]
+    edge = first_crossing(t, table[clock], level, "fall", after=after)
+    if edge is None or edge - period < t[0]:
+        raise MeasureError(f"{clock} has no whole period before a fall through {level:g} V after {after:g} s")
+    return integral(t, table[meter], edge - period, edge) / period
 
-    The model moves a charge q a transfer, so I = q / period there, as in the bench's DC stage current.
+
+def transfer_curve(points):
+    """V_T against stage current from the transfer points (current, drop), given in any order.
+
+    The model moves a charge q a transfer, so its stage current is q / T, as the bench's DC stage current is.
     """
-    if len(points) != 2:
-        raise MeasureError(f"{len(points)} transfer points, two needed")
-    (i_low, v_low), (i_high, v_high) = sorted(points)
-    if not i_low > 0 or i_high <= i_low:
-        raise MeasureError(f"transfer currents {i_low:g} and {i_high:g} A do not span a range")
-    if v_high <= v_low:
-        raise MeasureError(f"V_T falls from {v_low:.4f} V to {v_high:.4f} V as the current rises")
-    slope = (v_high - v_low) / (i_high - i_low)
-    vt_zero = v_low - slope * i_low
-    if vt_zero <= 0:
-        raise MeasureError(f"V_T extrapolates to {vt_zero:.4f} V at zero current")
-    return {"vt_zero_v": vt_zero, "r_diode_kohm": slope / 1e3, "period_s": period}
+    if len(points) < 2:
+        raise MeasureError(f"{len(points)} transfer points, at least two needed")
+    ordered = sorted(points)
+    for (i_low, v_low), (i_high, v_high) in zip(ordered[:-1], ordered[1:]):
+        if not i_low > 0 or i_high <= i_low:
+            raise MeasureError(f"transfer currents {i_low:g} and {i_high:g} A do not span a range")
+        if v_high <= v_low:
+            raise MeasureError(f"V_T falls from {v_low:.4f} V at {i_low:g} A to {v_high:.4f} V at {i_high:g} A")
+    (i_first, v_first), (i_second, v_second) = ordered[:2]
+    if v_first - (v_second - v_first) / (i_second - i_first) * i_first <= 0:
+        raise MeasureError("V_T extrapolates to zero or below at zero current")
+    return [current for current, _ in ordered], [drop for _, drop in ordered]
 
 
 # Open core

@@ -28,7 +28,10 @@ module neva_model_tb #(
   localparam real EFFICIENCY_TOLERANCE = 0.02;
 
   // Bench parameters, typical values unless a plusarg sets them
-  real vdd, t_half, c_fly, alpha_t, c_out, c_load, r_load, vt_zero, r_diode;
+  real vdd, t_half, c_fly, alpha_t, c_out, c_load, r_load;
+  real vt_current [4], vt_drop [4];
+  real vt_default_current [4] = '{2e-6, 8e-6, 30e-6, 60e-6};
+  real vt_default_drop [4] = '{0.97, 0.99, 1.05, 1.12};
   real trip_up, trip_down, delay_off, delay_on, t_wake, i_comp_on, i_comp_off, e_cycle, v_target, vt_shift;
   int  ticks, cycles, errors, strict;
   logic rst;
@@ -48,8 +51,10 @@ module neva_model_tb #(
     c_load = plusarg("c_load", 20e-12);
     c_out = plusarg("c_out", 20.3e-12);
     r_load = plusarg("r_load", 4e6);
-    vt_zero = plusarg("vt_zero", 0.9);
-    r_diode = plusarg("r_diode", 5e3);
+    for (int k = 0; k < 4; k++) begin
+      vt_current[k] = plusarg($sformatf("vt_current%0d", k), vt_default_current[k]);
+      vt_drop[k] = plusarg($sformatf("vt_drop%0d", k), vt_default_drop[k]);
+    end
     trip_up = plusarg("trip_up", 8.04);
     trip_down = plusarg("trip_down", 8.00);
     delay_off = plusarg("delay_off", 50e-9);
@@ -93,14 +98,19 @@ module neva_model_tb #(
   logic enable [0:5];
   /* verilator lint_on UNUSEDSIGNAL */
   real  vt_of [0:2];
-  assign vt_of[0] = vt_zero;
-  assign vt_of[1] = vt_zero - vt_shift;
-  assign vt_of[2] = vt_zero + vt_shift;
+  assign vt_of[0] = 0.0;
+  assign vt_of[1] = -vt_shift;
+  assign vt_of[2] = vt_shift;
+
+  // Flat V_T curves of the ideal ladders
+  real  ideal_current [4] = '{1e-6, 2e-6, 3e-6, 4e-6};
+  real  no_drop [4] = '{0.0, 0.0, 0.0, 0.0};
+  real  fixed_drop [4] = '{1.0, 1.0, 1.0, 1.0};
 
   // Bench instances at V_T, V_T - shift and V_T + shift
   for (genvar k = 0; k < 3; k++) begin : bench
     neva_pump #(.STAGES(STAGES)) model (
-      .clk, .rst, .vdd, .t_half, .c_fly, .alpha_t, .c_out, .r_load, .vt_zero(vt_of[k]), .r_diode,
+      .clk, .rst, .vdd, .t_half, .c_fly, .alpha_t, .c_out, .r_load, .vt_current, .vt_drop, .vt_offset(vt_of[k]),
       .v_start(0.0), .c_load, .trip_up, .trip_down, .delay_off, .delay_on, .t_wake, .i_comp_on, .i_comp_off,
       .e_cycle, .v_target, .reached(reached[k]), .t_reached(t_reached[k]), .e_load(e_load[k]),
       .e_pump(e_pump[k]), .e_drive(e_drive[k]), .e_comp(e_comp[k]), .cycles, .vout_mean(vout_mean[k]),
@@ -111,7 +121,7 @@ module neva_model_tb #(
   // Ideal ladder for the closed form, pre-charged to VDD
   neva_pump #(.STAGES(STAGES)) ideal (
     .clk, .rst, .vdd(ideal_vdd), .t_half(50e-9), .c_fly(1.4e-12), .alpha_t(0.0), .c_out(ideal_cload),
-    .r_load(OPEN), .vt_zero(0.0), .r_diode(0.0), .v_start(ideal_vdd), .c_load(ideal_cload), .trip_up(NEVER),
+    .r_load(OPEN), .vt_current(ideal_current), .vt_drop(no_drop), .vt_offset(0.0), .v_start(ideal_vdd), .c_load(ideal_cload), .trip_up(NEVER),
     .trip_down(0.0), .delay_off(0.0), .delay_on(0.0), .t_wake(0.0), .i_comp_on(0.0), .i_comp_off(0.0),
     .e_cycle(0.0), .v_target(NEVER), .reached(reached[3]), .t_reached(t_reached[3]), .e_load(e_load[3]),
     .e_pump(e_pump[3]), .e_drive(e_drive[3]), .e_comp(e_comp[3]), .cycles, .vout_mean(vout_mean[3]),
@@ -121,7 +131,7 @@ module neva_model_tb #(
   // Open-loop ladder with V_T and alpha_T into a small output
   neva_pump #(.STAGES(STAGES)) open_loop (
     .clk, .rst, .vdd(ideal_vdd), .t_half(50e-9), .c_fly(1.4e-12), .alpha_t(vinf_alpha), .c_out(2e-12),
-    .r_load(OPEN), .vt_zero(vinf_vt), .r_diode(0.0), .v_start(0.0), .c_load(2e-12), .trip_up(NEVER),
+    .r_load(OPEN), .vt_current(ideal_current), .vt_drop(fixed_drop), .vt_offset(0.0), .v_start(0.0), .c_load(2e-12), .trip_up(NEVER),
     .trip_down(0.0), .delay_off(0.0), .delay_on(0.0), .t_wake(0.0), .i_comp_on(0.0), .i_comp_off(0.0),
     .e_cycle(0.0), .v_target(NEVER), .reached(reached[4]), .t_reached(t_reached[4]), .e_load(e_load[4]),
     .e_pump(e_pump[4]), .e_drive(e_drive[4]), .e_comp(e_comp[4]), .cycles, .vout_mean(vout_mean[4]),
@@ -131,7 +141,7 @@ module neva_model_tb #(
   // Ideal ladder with small flyers for the efficiency, to 80 % of the swing
   neva_pump #(.STAGES(STAGES)) small_flyer (
     .clk, .rst, .vdd(ideal_vdd), .t_half(50e-9), .c_fly(small_cfly), .alpha_t(0.0), .c_out(ideal_cload),
-    .r_load(OPEN), .vt_zero(0.0), .r_diode(0.0), .v_start(ideal_vdd), .c_load(ideal_cload), .trip_up(NEVER),
+    .r_load(OPEN), .vt_current(ideal_current), .vt_drop(no_drop), .vt_offset(0.0), .v_start(ideal_vdd), .c_load(ideal_cload), .trip_up(NEVER),
     .trip_down(0.0), .delay_off(0.0), .delay_on(0.0), .t_wake(0.0), .i_comp_on(0.0), .i_comp_off(0.0),
     .e_cycle(0.0), .v_target(ideal_vdd + 0.8 * (ideal_vinf - ideal_vdd)), .reached(reached[5]),
     .t_reached(t_reached[5]), .e_load(e_load[5]), .e_pump(e_pump[5]), .e_drive(e_drive[5]),

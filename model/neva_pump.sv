@@ -2,7 +2,8 @@
 
 module neva_pump #(
   parameter int STAGES = 5,
-  parameter int CYCLE_SLOTS = 1024
+  parameter int CYCLE_SLOTS = 1024,
+  parameter int VT_POINTS = 4
 ) (
   input  logic clk,
   input  logic rst,
@@ -14,8 +15,9 @@ module neva_pump #(
   input  real  alpha_t,
   input  real  c_out,
   input  real  r_load,
-  input  real  vt_zero,
-  input  real  r_diode,
+  input  real  vt_current [VT_POINTS],
+  input  real  vt_drop [VT_POINTS],
+  input  real  vt_offset,
   input  real  v_start,
   input  real  c_load,
 
@@ -74,14 +76,31 @@ module neva_pump #(
     return (index == OUT) ? c_out : c_fly * (1.0 + alpha_t);
   endfunction
 
-  // Charge moved by one diode until its drop is V_T(q) = vt_zero + r_diode * q / T
+  // V_T against the stage current, straight between the transfer points and beyond the outer ones
+  function automatic real vt_at(real current, int segment);
+    real slope;
+    slope = (vt_drop[segment + 1] - vt_drop[segment]) / (vt_current[segment + 1] - vt_current[segment]);
+    return vt_drop[segment] + vt_offset + slope * (current - vt_current[segment]);
+  endfunction
+
+  // Charge moved by one diode until its drop is V_T at the stage current q / T
   function automatic real diode_charge(real upper, real lower, real c_upper, real c_lower, logic from_supply);
-    real drop, conductance;
-    drop = upper - lower;
-    if (drop <= vt_zero) return 0.0;
-    conductance = 1.0 / c_lower + r_diode / (2.0 * t_half);
+    real period, conductance, drop, slope, intercept;
+    int segment;
+    period = 2.0 * t_half;
+    conductance = 1.0 / c_lower;
     if (!from_supply) conductance = conductance + 1.0 / c_upper;
-    return (drop - vt_zero) / conductance;
+    drop = upper - lower;
+
+    // Pick the segment where the drop left over after sharing changes sign
+    segment = 0;
+    for (int k = 1; k < VT_POINTS - 1; k++)
+      if (drop - vt_at(vt_current[k], k) - vt_current[k] * period * conductance > 0.0) segment = k;
+
+    slope = (vt_drop[segment + 1] - vt_drop[segment]) / (vt_current[segment + 1] - vt_current[segment]);
+    intercept = vt_at(0.0, segment);
+    if (drop <= intercept) return 0.0;
+    return period * (drop - intercept) / (slope + period * conductance);
   endfunction
 
   // Comparator output as the clock gate sees it, after the delay of its last change
@@ -122,7 +141,7 @@ module neva_pump #(
       // Power-down state: each diode holds its zero-current drop from VDD, output held at v_start
       node[0] <= vdd;
       for (int i = 1; i <= STAGES; i++)
-        node[i] <= (vdd - i * vt_zero > 0.0) ? vdd - i * vt_zero : 0.0;
+        node[i] <= (vdd - i * vt_at(0.0, 0) > 0.0) ? vdd - i * vt_at(0.0, 0) : 0.0;
       node[OUT] <= v_start;
       phase <= POWER_DOWN;
       comp_state <= 1'b1;

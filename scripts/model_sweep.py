@@ -185,13 +185,15 @@ def write(path, by_flyer, by_condition, nominal_core, comp, seconds):
         "",
         "These points use N = 5 and the flyer measured at each point.",
         "",
-        "| VDD (V) | T (C) | V_T at 2 / 30 uA (V) | alpha_T | C_fly (pF) | drivers a cycle (pJ) | t_7v2 (us) | "
+        "| VDD (V) | T (C) | V_T at the lowest / highest stage current (V at uA) | alpha_T | C_fly (pF) | "
+        "drivers a cycle (pJ) | t_7v2 (us) | "
         "efficiency (%) | mean output (V) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for (vdd, temp), (figures, transfer, core) in by_condition.items():
-        lines.append(f"| {vdd:g} | {temp:g} | {transfer['vt_low_current_v']:.3f} / "
-                     f"{transfer['vt_high_current_v']:.3f} | {core['alpha_t']:.4f} | {core['c_fly_pf']:.3f} | "
+        lines.append(f"| {vdd:g} | {temp:g} | {transfer['vt_drop0_v']:.3f} at {transfer['vt_current0_ua']:.1f} / "
+                     f"{transfer['vt_drop3_v']:.3f} at {transfer['vt_current3_ua']:.1f} | "
+                     f"{core['alpha_t']:.4f} | {core['c_fly_pf']:.3f} | "
                      f"{core['e_cycle_pj']:.2f} | {cell(figures, 't_7v2_us', 2)} | {cell(figures, 'eff_pct', 2)} | "
                      f"{cell(figures, 'vout_mean_v', 3)} |")
     lines += [

@@ -84,21 +84,37 @@ def test_drop_without_edge_fails():
         model.drop_at_edge(transfer_record(), "a", "b", "p1", 1.65, 4.96e-6)
 
 
-def test_diode_line_known_answer_in_both_orders():
-    points = [(2e-6, 1.00), (30e-6, 1.14)]
-    for order in (points, points[::-1]):
-        line = model.diode_line(order, 100e-9)
-        assert line["r_diode_kohm"] == pytest.approx(5.0, rel=1e-9)
-        assert line["vt_zero_v"] == pytest.approx(0.99, rel=1e-9)
+def test_stage_current_over_the_period_before_the_fall():
+    # 30 uA flows for the half period before P1 falls at 4.9 us and 90 uA in the half before that
+    t = np.linspace(4.7e-6, 5.0e-6, 3001)
+    clock = np.where((t >= 4.85e-6) & (t < 4.9e-6), 3.3, 0.0)
+    current = np.where((t >= 4.85e-6) & (t < 4.9e-6), 60e-6, 0.0)
+    current = np.where((t >= 4.75e-6) & (t < 4.8e-6), 180e-6, current)
+    table = {"time": t, "p1": clock, "i": current}
+    assert model.stage_current(table, "i", "p1", 1.65, 4.8e-6, 100e-9) == pytest.approx(30e-6, rel=0.01)
+    with pytest.raises(MeasureError):
+        model.stage_current(table, "i", "p1", 1.65, 4.95e-6, 100e-9)
 
 
-def test_diode_line_falling_or_degenerate_fails():
+def test_transfer_curve_sorted_from_any_order():
+    points = [(2e-6, 1.00), (8e-6, 1.03), (30e-6, 1.14), (60e-6, 1.25)]
+    for order in (points, points[::-1], [points[2], points[0], points[3], points[1]]):
+        currents, drops = model.transfer_curve(order)
+        assert currents == [2e-6, 8e-6, 30e-6, 60e-6]
+        assert drops == [1.00, 1.03, 1.14, 1.25]
+
+
+def test_transfer_curve_falling_or_degenerate_fails():
     with pytest.raises(MeasureError):
-        model.diode_line([(2e-6, 1.14), (30e-6, 1.00)], 100e-9)
+        model.transfer_curve([(2e-6, 1.14), (30e-6, 1.00)])
     with pytest.raises(MeasureError):
-        model.diode_line([(2e-6, 1.0), (2e-6, 1.1)], 100e-9)
+        model.transfer_curve([(2e-6, 1.0), (8e-6, 1.1), (30e-6, 1.05)])
     with pytest.raises(MeasureError):
-        model.diode_line([(2e-6, 1.0)], 100e-9)
+        model.transfer_curve([(2e-6, 1.0), (2e-6, 1.1)])
+    with pytest.raises(MeasureError):
+        model.transfer_curve([(2e-6, 1.0)])
+    with pytest.raises(MeasureError):
+        model.transfer_curve([(2e-6, 0.1), (4e-6, 0.3)])
 
 
 # open core

@@ -11,7 +11,7 @@ XB well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 Cw_well well VSS 14f
 .ends stage_diode
 
-* One stage between two fixture diodes, with its own clock generator and driver
+* One stage between two fixture diodes, with its own clock generator and driver, its current read by a meter
 * Node U is the upstream stage at its pumped level and C a 10 pF reservoir drawn at the stage current, so
 * charge moves through the neighbours during the slow edges as it does in the ladder.
 .subckt transfer_stage CLK PD EN U VDD VSS iload=2u
@@ -22,7 +22,8 @@ XGEN clk pd en p1 p2 VDD VSS neva_clkgen
 XDRV p1 p2 ph1 ph2 VDD VSS neva_clkdrv
 
 XUP U a VSS stage_diode
-XDUT a b VSS stage_diode
+Vsense a a_dut 0
+XDUT a_dut b VSS stage_diode
 XDN b c VSS stage_diode
 
 XCA a ph1 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
@@ -51,20 +52,18 @@ VCLK clk 0 PULSE(0 {vdd} 2.5n 2n 2n 48n 100n)
 VPD pd 0 0
 VEN en 0 {vdd}
 
-* Stages at the low and the high transfer current
-XLOW clk pd en u vdd 0 transfer_stage iload=@i_low@
-XHIGH clk pd en u vdd 0 transfer_stage iload=@i_high@
+* One stage at each transfer current
+@stages@
 
 * Start near the settled levels
-.ic v(xlow.a)={2*vdd-1} v(xlow.b)={3*vdd-1.5} v(xlow.c)={4*vdd-2.5}
-.ic v(xhigh.a)={2*vdd-1.2} v(xhigh.b)={3*vdd-2.5} v(xhigh.c)={4*vdd-5}
+@starts@
 
 .tran 0.1n 5u
-.save v(xlow.a) v(xlow.b) v(xlow.p1) v(xhigh.a) v(xhigh.b) v(xhigh.p1)
+.save @saved@
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata @record@ v(xlow.a) v(xlow.b) v(xlow.p1) v(xhigh.a) v(xhigh.b) v(xhigh.p1)
+wrdata @record@ @saved@
 .endc
 .end
