@@ -12,7 +12,7 @@ import numpy as np
 from measure.waveform import MeasureError, first_crossing, integral
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["model/neva_pump.sv", "model/neva_model_tb.sv", "model/main.cpp"]
+SOURCES = ["model/neva_pump_pkg.sv", "model/neva_pump.sv", "model/neva_model_tb.sv", "model/main.cpp"]
 TOP = "neva_model_tb"
 BINARY = "neva_model"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")

@@ -1,6 +1,8 @@
 // NEVA-BIAS pump model testbench
 
-module neva_model_tb #(
+module neva_model_tb
+  import neva_pump_pkg::*;
+#(
   parameter int STAGES = 5
 ) (
   input logic clk
@@ -23,15 +25,18 @@ module neva_model_tb #(
   // factor of 2 in alpha_T moves it
   localparam real VINF_TOLERANCE_V = 1.0e-3;
 
+  // A diode share must leave exactly V_T at the current it moved; 1 uV is rounding, a slope slip moves it by mV
+  localparam real SHARE_TOLERANCE_V = 1.0e-6;
+
   // Ideal efficiency against eq. 2.9 with C_fly / C_L = 1 / 400, where the inner nodes hold about 0.6 % of the
   // charge; a factor of 2 anywhere in the energy count fails by 50 %
   localparam real EFFICIENCY_TOLERANCE = 0.02;
 
   // Bench parameters, typical values unless a plusarg sets them
   real vdd, t_half, c_fly, alpha_t, c_out, c_load, r_load;
-  real vt_current [4], vt_drop [4];
-  real vt_default_current [4] = '{2e-6, 8e-6, 30e-6, 60e-6};
-  real vt_default_drop [4] = '{0.97, 0.99, 1.05, 1.12};
+  curve_t vt_current, vt_drop;
+  curve_t vt_default_current = '{2e-6, 8e-6, 30e-6, 60e-6};
+  curve_t vt_default_drop = '{0.97, 0.99, 1.05, 1.12};
   real trip_up, trip_down, delay_off, delay_on, t_wake, i_comp_on, i_comp_off, e_cycle, v_target, vt_shift;
   int  ticks, cycles, errors, strict;
   logic rst;
@@ -103,9 +108,9 @@ module neva_model_tb #(
   assign vt_of[2] = vt_shift;
 
   // Flat V_T curves of the ideal ladders
-  real  ideal_current [4] = '{1e-6, 2e-6, 3e-6, 4e-6};
-  real  no_drop [4] = '{0.0, 0.0, 0.0, 0.0};
-  real  fixed_drop [4] = '{1.0, 1.0, 1.0, 1.0};
+  curve_t ideal_current = '{1e-6, 2e-6, 3e-6, 4e-6};
+  curve_t no_drop = '{0.0, 0.0, 0.0, 0.0};
+  curve_t fixed_drop = '{1.0, 1.0, 1.0, 1.0};
 
   // Bench instances at V_T, V_T - shift and V_T + shift
   for (genvar k = 0; k < 3; k++) begin : bench
@@ -190,6 +195,23 @@ module neva_model_tb #(
     if (!pass) errors++;
   endtask
 
+  task automatic check_shares();
+    curve_t currents = '{2e-6, 8e-6, 30e-6, 60e-6};
+    curve_t drops = '{1.00, 1.05, 1.15, 1.40};
+    real starts [6] = '{0.9, 1.6, 2.5, 4.0, 8.0, 14.0};
+    real conductance, charge, left, expected;
+    conductance = 2.0 / 1.4e-12;
+    foreach (starts[k]) begin
+      charge = shared_charge(starts[k], conductance, 100e-9, currents, drops, 0.0);
+      left = starts[k] - charge * conductance;
+      expected = (charge > 0.0) ? vt_curve(charge / 100e-9, currents, drops, 0.0) : starts[k];
+      check($sformatf("diode_share_%0d", k),
+            charge >= 0.0 && magnitude(left - expected) <= SHARE_TOLERANCE_V && (k > 0 || charge == 0.0),
+            $sformatf("%.2f V moves %.4g pC at %.2f uA and leaves %.6f V, curve %.6f V", starts[k], 1e12 * charge,
+                      1e6 * charge / 100e-9, left, expected));
+    end
+  endtask
+
   task automatic finish_run();
     real expected, ideal_eff, model_eff;
     string label [0:2] = '{"", "_vt_low", "_vt_high"};
@@ -209,6 +231,9 @@ module neva_model_tb #(
     model_eff = (ideal_vdd + 0.8 * (ideal_vinf - ideal_vdd) + ideal_vdd) / (2.0 * (STAGES + 1) * ideal_vdd);
     check("ideal_efficiency", reached[5] && magnitude(ideal_eff / model_eff - 1.0) <= EFFICIENCY_TOLERANCE,
           $sformatf("model %.4f, eq. 2.9 %.4f", ideal_eff, model_eff));
+
+    // Hold the diode share to its own curve, on every segment and below conduction
+    check_shares();
 
     // Print the bench figures
     for (int k = 0; k < 3; k++)

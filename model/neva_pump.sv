@@ -1,9 +1,10 @@
 // NEVA-BIAS pump real-number model
 
-module neva_pump #(
+module neva_pump
+  import neva_pump_pkg::*;
+#(
   parameter int STAGES = 5,
-  parameter int CYCLE_SLOTS = 1024,
-  parameter int VT_POINTS = 4
+  parameter int CYCLE_SLOTS = 1024
 ) (
   input  logic clk,
   input  logic rst,
@@ -15,8 +16,8 @@ module neva_pump #(
   input  real  alpha_t,
   input  real  c_out,
   input  real  r_load,
-  input  real  vt_current [VT_POINTS],
-  input  real  vt_drop [VT_POINTS],
+  input  curve_t vt_current,
+  input  curve_t vt_drop,
   input  real  vt_offset,
   input  real  v_start,
   input  real  c_load,
@@ -76,31 +77,12 @@ module neva_pump #(
     return (index == OUT) ? c_out : c_fly * (1.0 + alpha_t);
   endfunction
 
-  // V_T against the stage current, straight between the transfer points and beyond the outer ones
-  function automatic real vt_at(real current, int segment);
-    real slope;
-    slope = (vt_drop[segment + 1] - vt_drop[segment]) / (vt_current[segment + 1] - vt_current[segment]);
-    return vt_drop[segment] + vt_offset + slope * (current - vt_current[segment]);
-  endfunction
-
   // Charge moved by one diode until its drop is V_T at the stage current q / T
   function automatic real diode_charge(real upper, real lower, real c_upper, real c_lower, logic from_supply);
-    real period, conductance, drop, slope, intercept;
-    int segment;
-    period = 2.0 * t_half;
+    real conductance;
     conductance = 1.0 / c_lower;
     if (!from_supply) conductance = conductance + 1.0 / c_upper;
-    drop = upper - lower;
-
-    // Pick the segment where the drop left over after sharing changes sign
-    segment = 0;
-    for (int k = 1; k < VT_POINTS - 1; k++)
-      if (drop - vt_at(vt_current[k], k) - vt_current[k] * period * conductance > 0.0) segment = k;
-
-    slope = (vt_drop[segment + 1] - vt_drop[segment]) / (vt_current[segment + 1] - vt_current[segment]);
-    intercept = vt_at(0.0, segment);
-    if (drop <= intercept) return 0.0;
-    return period * (drop - intercept) / (slope + period * conductance);
+    return shared_charge(upper - lower, conductance, 2.0 * t_half, vt_current, vt_drop, vt_offset);
   endfunction
 
   // Comparator output as the clock gate sees it, after the delay of its last change
@@ -141,7 +123,8 @@ module neva_pump #(
       // Power-down state: each diode holds its zero-current drop from VDD, output held at v_start
       node[0] <= vdd;
       for (int i = 1; i <= STAGES; i++)
-        node[i] <= (vdd - i * vt_at(0.0, 0) > 0.0) ? vdd - i * vt_at(0.0, 0) : 0.0;
+        node[i] <= (vdd - i * vt_curve(0.0, vt_current, vt_drop, vt_offset) > 0.0)
+                   ? vdd - i * vt_curve(0.0, vt_current, vt_drop, vt_offset) : 0.0;
       node[OUT] <= v_start;
       phase <= POWER_DOWN;
       comp_state <= 1'b1;

@@ -10,10 +10,10 @@ capacitance, and between steps it decays through the 8 MOhm load in parallel wit
 
 When a phase rises, every node on that rail steps by VDD/(1 + alpha_T) and every node on the other rail falls by
 the same amount. Each diode whose forward drop then exceeds V_T shares charge between its two nodes until the
-drop is V_T. The drop depends on the charge q that the diode moves, through the stage current q/T, as measured
-on the one-stage transfer bench at two currents:
-
-V_T(q) = vt_zero + r_diode · q / T
+drop is V_T. The drop depends on the charge q that the diode moves, through the stage current q/T. The
+one-stage transfer bench gives the drop at the end of a half period at four stage currents, each read from a meter
+in series with the diode over that same clock period, and the model takes V_T as straight between those points and
+beyond the outer ones. The share is then solved exactly on the segment where it lands.
 
 The input diode charges node 1 from VDD, and the supply pays VDD·q for it. A driver that lifts a flyer's bottom
 plate pays VDD·C_fly·(VDD − ΔV_top) over that half period, so the top-plate parasitic costs energy as it does in
@@ -29,7 +29,7 @@ uses no timing construct, and time is a real that grows by one half period a ste
 
 ## Parameters
 
-The testbench `neva_model_tb.sv` reads every parameter as a plusarg (for example `+vt_zero=0.96`), with typical
+The testbench `neva_model_tb.sv` reads every parameter as a plusarg (for example `+vt_drop0=0.96`), with typical
 values where none is given.
 
 | plusarg | meaning | unit |
@@ -39,7 +39,7 @@ values where none is given.
 | c_fly, alpha_t | flyer and its top-plate ratio | F, 1 |
 | c_load, c_out | load capacitor, and all capacitance on the output | F |
 | r_load | 8 MOhm in parallel with the divider string | Ohm |
-| vt_zero, r_diode | V_T at zero current and its slope against the stage current | V, Ohm |
+| vt_current0 to 3, vt_drop0 to 3 | transfer points, stage current and V_T, rising in current | A, V |
 | trip_up, trip_down | comparator trip points on the output | V |
 | delay_off, delay_on | delay from the output's crossing to EN falling and rising | s |
 | t_wake | EN after PD release from a long power-down | s |
@@ -54,7 +54,7 @@ up to 7.2 V (`e_load_nj`, `e_pump_nj`, `e_drive_nj`, `e_comp_nj`), and the limit
 
 ## Checks
 
-The testbench also runs three ideal ladders and exits non-zero on any miss:
+The testbench also runs three ideal ladders and a set of diode shares, and exits non-zero on any miss:
 
 | check | reference | tolerance |
 |---|---|---|
@@ -62,6 +62,7 @@ The testbench also runs three ideal ladders and exits non-zero on any miss:
 | closed_form_output | output on every cycle against eq. 2.5 | 2 % of the swing |
 | open_loop_output | V_inf = N·(VDD/(1 + alpha_T) − V_T) + VDD − V_T at V_T = 1 V, alpha_T = 0.05 | 1 mV |
 | ideal_efficiency | eq. 2.9 with C_fly/C_L = 1/400 | 2 % |
+| diode_share_0 to _5 | the drop left after a share against V_T at the current that it moved, on every segment of a test curve, and no charge below V_T | 1 uV |
 
 Run `make model-test` to build the model and run these checks with typical values. The model bench
 (`signoff sim signoff/neva_bias.toml model --corner CORNER`) builds its own copy in the run folder and feeds it
