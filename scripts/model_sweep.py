@@ -96,7 +96,7 @@ def model_figures(binary, parameters):
 
 def cell(figures, name, digits):
     if not figures.get("reached"):
-        return "not reached" if name == "t_7v2_us" else ""
+        return "not in 400 us" if name == "t_7v2_us" else ""
     return f"{figures[name]:.{digits}f}" if name in figures else ""
 
 
