@@ -35,6 +35,13 @@ HEADER = """* tt sweep point
 .param vdd=3.3
 .param vref=1.2
 """
+# Without the kit's compatibility mode ngspice reads the SKY130 models wrongly and quietly
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
 KIT_FILES = [
     "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
     "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
@@ -84,6 +91,8 @@ def corner_at(header, netlist, folder, vdd, temp):
     name = f"tt_{vdd:g}v_{temp:g}c".replace(".", "v").replace("-", "m")
     place = os.path.join(folder, name)
     os.makedirs(place, exist_ok=True)
+    with open(os.path.join(place, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
     environ = {"SIGNOFF_CORNER": name, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
                "SIGNOFF_VREF": "1.2", "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": place}
     return Corner(environ)
