@@ -4,7 +4,7 @@ CONFIG := signoff/neva_bias.toml
 CORNER ?= tt_3v3_27
 PYTHON ?= python3
 
-.PHONY: all build sizing layout typical test signoff blocks crossings limit-cycle clean
+.PHONY: all build sizing layout typical test signoff blocks crossings limit-cycle datasheet clean
 
 all: build test
 
@@ -37,7 +37,23 @@ crossings:
 # regulation limit cycle at the three corners, plotted to doc/limit_cycle.png
 limit-cycle:
 	signoff sim $(CONFIG) reg --corner tt_3v3_27,ss_3v0_m10,ff_3v6_70 -j 3
-	$(PYTHON) scripts/plot_limit_cycle.py --view extracted --out doc/limit_cycle.png
+	$(PYTHON) scripts/plot_datasheet.py --only limit_cycle --reg build/signoff/neva_bias.sim.reg
+
+# datasheet table and plots from one run folder of `signoff run` (the CI run) and the trim transfer records
+DATASHEET_RUN ?= build/signoff/neva_bias
+DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD)
+SCHEMATIC_RUN ?= build/schematic_run
+SCHEMATIC_COMMIT ?= ca12283
+TRANSFER_RUN ?= build/trim_transfer
+TRANSFER_COMMIT ?= $(shell git rev-parse --short HEAD)
+MODEL ?=
+datasheet: layout
+	$(PYTHON) scripts/datasheet_table.py \
+	    --run schematic $(SCHEMATIC_RUN)/spec/values.csv $(SCHEMATIC_COMMIT) "signoff sim $(CONFIG) BENCH --schematic --corner CORNERS" \
+	    --run extracted $(DATASHEET_RUN)/spec/values.csv $(DATASHEET_COMMIT) "signoff run $(CONFIG)" \
+	    $(if $(MODEL),--run model $(DATASHEET_RUN)/spec/values.csv $(DATASHEET_COMMIT) "signoff run $(CONFIG)")
+	$(PYTHON) scripts/plot_datasheet.py --startup $(DATASHEET_RUN) --reg $(DATASHEET_RUN) --trim $(DATASHEET_RUN) \
+	    --commit $(DATASHEET_COMMIT) --transfer $(TRANSFER_RUN) --transfer-commit $(TRANSFER_COMMIT)
 
 # designers' block benches at one corner
 BLOCKS := clk_phases clk_driver stage_transfer ladder_open core_open ladder_stress comp_offset comp_delay div_step macro_no_bias macro_no_vref
