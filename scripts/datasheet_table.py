@@ -220,7 +220,9 @@ def block(rows, all_corners, runs):
             "below it. Regenerate it with `make datasheet` and do not edit it by hand.",
             ""] + lines + ["", "| view | commit | command | values |", "|---|---|---|---|"]
     for run in runs:
-        text.append(f"| {run.view} | {run.commit} | `{run.command}` | `{os.path.relpath(run.values_path, ROOT)}` |")
+        path = os.path.abspath(run.values_path)
+        shown = os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else run.values_path
+        text.append(f"| {run.view} | {run.commit} | `{run.command}` | `{shown}` |")
     text.append("")
     notes = []
     for view in VIEWS:

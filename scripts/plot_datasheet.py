@@ -196,7 +196,7 @@ def plot_trim_transfer(args, names):
     axis.set(ylabel="VOUT (V)")
     axis.legend(fontsize=6.5, loc="upper left")
     axis.set_title(f"Trim transfer: divider, mux and comparator trip (no mismatch) and whole-macro readings\n"
-                   f"readings: trim bench, {names['trim']}", fontsize=9)
+                   f"open markers: {names['trim']}", fontsize=9)
 
     # Show each code's error against its nominal level
     error_axis.plot(codes, 100 * (centres / nominal - 1), "o-", color="tab:blue", markersize=4)
@@ -325,17 +325,22 @@ def main():
     parser.add_argument("--transfer", default="build/trim_transfer",
                         help="signoff output folder with the trim_transfer records")
     parser.add_argument("--gds", default="build/gds/neva_core.gds")
-    parser.add_argument("--commit", help="commit of the startup, reg, trim and model records; default the checkout")
-    parser.add_argument("--transfer-commit", help="commit of the trim_transfer records; default the checkout")
+    parser.add_argument("--commit", help="commit of every record; default the checkout")
+    parser.add_argument("--commit-of", action="append", default=[], metavar="BENCH=COMMIT",
+                        help=f"commit of one bench's records ({', '.join(VIEWS)}), where it differs")
     parser.add_argument("--out-dir", default="doc")
     args = parser.parse_args()
     args.model = args.model or args.startup
 
     try:
-        commit = args.commit or checkout_commit()
-        transfer_commit = args.transfer_commit or checkout_commit()
-        names = {bench: f"{bench} bench, {view}, commit {commit}" for bench, view in VIEWS.items()}
-        names["trim_transfer"] = f"{VIEWS['trim_transfer']}, commit {transfer_commit}"
+        commits = {bench: args.commit or checkout_commit() for bench in VIEWS}
+        for entry in args.commit_of:
+            bench, _, commit = entry.partition("=")
+            if bench not in VIEWS or not commit:
+                raise MeasureError(f"--commit-of {entry!r} is not BENCH=COMMIT with BENCH one of {', '.join(VIEWS)}")
+            commits[bench] = commit
+        names = {bench: f"{bench} bench, {view}, commit {commits[bench]}" for bench, view in VIEWS.items()}
+        names["trim_transfer"] = f"{VIEWS['trim_transfer']}, commit {commits['trim_transfer']}"
         names["core"] = f"build/gds/neva_core.gds from layout/neva_core.py at commit {checkout_commit()}"
         drawers = {"startup": plot_startup, "limit_cycle": plot_limit_cycle, "trim_transfer": plot_trim_transfer,
                    "energy": plot_energy, "core": plot_core}
