@@ -49,11 +49,11 @@ TRANSFER_COMMIT ?= $(shell git rev-parse --short HEAD)
 MODEL ?=
 datasheet: layout
 	$(PYTHON) scripts/datasheet_table.py \
-	    --run schematic $(SCHEMATIC_RUN)/spec/values.csv $(SCHEMATIC_COMMIT) "signoff sim $(CONFIG) BENCH --schematic --corner CORNERS" \
+	    --run schematic $(SCHEMATIC_RUN)/spec/values.csv $(SCHEMATIC_COMMIT) "signoff sim $(CONFIG) BENCHES --schematic --corner tt_3v3_27,ss_3v0_m10,ff_3v6_70" \
 	    --run extracted $(DATASHEET_RUN)/spec/values.csv $(DATASHEET_COMMIT) "signoff run $(CONFIG)" \
 	    $(if $(MODEL),--run model $(DATASHEET_RUN)/spec/values.csv $(DATASHEET_COMMIT) "signoff run $(CONFIG)")
 	$(PYTHON) scripts/plot_datasheet.py --startup $(DATASHEET_RUN) --reg $(DATASHEET_RUN) --trim $(DATASHEET_RUN) \
-	    --commit $(DATASHEET_COMMIT) --transfer $(TRANSFER_RUN) --transfer-commit $(TRANSFER_COMMIT)
+	    --commit $(DATASHEET_COMMIT) --transfer $(TRANSFER_RUN) --commit-of trim_transfer=$(TRANSFER_COMMIT)
 
 # designers' block benches at one corner
 BLOCKS := clk_phases clk_driver stage_transfer ladder_open core_open ladder_stress comp_offset comp_delay div_step macro_no_bias macro_no_vref
