@@ -276,7 +276,8 @@ cover them.
 
 | item | what is open |
 |---|---|
-| model, model_agreement | The real-number SystemVerilog model and its bench are not built, so no figure is from the model and the row model_agreement (start-up time of the model against the extracted transistors, within 10 %) has no figure. The energy plot shows the transistors only. |
+| model | The real-number SystemVerilog model (Verilator, with its self-checking bench and the prints at V_T +- 20 mV) and the model bench are not built, so no figure in this datasheet is from the model and the energy plot shows the transistors only. |
+| model_agreement | The row (start-up time of the model against the extracted transistors, within 10 %) has no figure, because the model bench does not exist. |
 | datasheet | The pending list carries this datasheet until its table and plots are regenerated from the final CI run. |
 | fault_comparator_bias_1_to_10 | The planted fault of a comparator bias mirrored 1 : 10, which must fail the efficiency row and move the model's efficiency, is not built. |
 | fault_trim_taps_reversed | The planted fault of trim mux taps wired in reverse order is not built, and production trim does not yet reject a part whose output moves against the code. |
@@ -286,7 +287,7 @@ cover them.
 | comparator_delay | The comparator's delay at ss is 40 ns rising and 60 ns falling on its block bench, above the architecture's 40 ns line. The loop's 150 ns budget holds. |
 | driver_switched_cap | The phase drivers' own switched capacitance reads 0.54 to 0.88 pF against the architecture's 0.3 pF budget, and the cause is not understood. |
 | crossings_r1_r3 | The stress bench at ff with CLK at 1 MHz and the pd bench at ff, 3.0 V and 70 C have not run. |
-| stress_schematic_ff | The stress bench on the schematic core stopped at ff on a time step too small at power-down entry, so the schematic column has no gate or MIM figure at ff. The extracted run completes. |
+| stress_schematic_ff | The stress bench on the schematic core stopped at ff on a time step too small at power-down entry, so the schematic column has no stress figure at ff. The extracted run completes. |
 
 Beyond that list, the following were not run for this datasheet: the regulated output at all 16 codes (only the trip
 centres and the trim bench's own readings are shown), the macro's behaviour with CLK stopped or off frequency, and
