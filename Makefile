@@ -46,6 +46,8 @@ SCHEMATIC_RUN ?= build/schematic_run
 SCHEMATIC_COMMIT ?= ca12283
 TRANSFER_RUN ?= build/trim_transfer
 TRANSFER_COMMIT ?= $(shell git rev-parse --short HEAD)
+REGULATED_RUN ?=
+REGULATED_COMMIT ?= $(shell git rev-parse --short HEAD)
 MODEL ?=
 datasheet: layout
 	$(PYTHON) scripts/datasheet_table.py \
@@ -53,7 +55,8 @@ datasheet: layout
 	    --run extracted $(DATASHEET_RUN)/spec/values.csv $(DATASHEET_COMMIT) "signoff run $(CONFIG)" \
 	    $(if $(MODEL),--run model $(DATASHEET_RUN)/spec/values.csv $(DATASHEET_COMMIT) "signoff run $(CONFIG)")
 	$(PYTHON) scripts/plot_datasheet.py --startup $(DATASHEET_RUN) --reg $(DATASHEET_RUN) --trim $(DATASHEET_RUN) \
-	    --commit $(DATASHEET_COMMIT) --transfer $(TRANSFER_RUN) --commit-of trim_transfer=$(TRANSFER_COMMIT)
+	    --commit $(DATASHEET_COMMIT) --transfer $(TRANSFER_RUN) --commit-of trim_transfer=$(TRANSFER_COMMIT) \
+	    $(if $(REGULATED_RUN),--regulated $(REGULATED_RUN) --commit-of trim_regulated=$(REGULATED_COMMIT))
 
 # designers' block benches at one corner
 BLOCKS := clk_phases clk_driver stage_transfer ladder_open core_open ladder_stress comp_offset comp_delay div_step macro_no_bias macro_no_vref

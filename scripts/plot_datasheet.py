@@ -34,6 +34,7 @@ VIEWS = {
     "reg": "extracted core",
     "trim": "extracted core",
     "trim_transfer": "schematic divider, mux and comparator",
+    "trim_regulated": "extracted core",
     "model": "model",
 }
 
@@ -177,6 +178,13 @@ def plot_trim_transfer(args, names):
         raise MeasureError(f"{path}: no figure {error}") from error
     readings = trim_readings(args.trim)
     nominal = np.array([TARGET_V * nominal_gain(code) for code in codes])
+    regulated = None
+    if args.regulated:
+        found, path = logged_figures(args.regulated, "trim_regulated", "tt_3v3_27")
+        try:
+            regulated = np.array([found[f"vout_{code:04b}_v"] for code in codes])
+        except KeyError as error:
+            raise MeasureError(f"{path}: no figure {error}") from error
 
     figure, (axis, error_axis) = plt.subplots(2, 1, figsize=(7.5, 6), sharex=True,
                                               gridspec_kw={"height_ratios": [2, 1]})
@@ -184,6 +192,13 @@ def plot_trim_transfer(args, names):
     axis.fill_between(codes, downs, ups, color="tab:blue", alpha=0.2, label="trip down to trip up")
     axis.plot(codes, centres, "o-", color="tab:blue", markersize=4,
               label=f"trip centre, trim_transfer bench, tt, 3.3 V, 27 C, {names['trim_transfer']}")
+    if regulated is not None:
+        axis.plot(codes, regulated, "s-", color="black", markersize=3, linewidth=0.8,
+                  label=f"regulated mean, trim_regulated bench, tt, 3.3 V, 27 C, {names['trim_regulated']}")
+        error_axis.plot(codes, 100 * (regulated / nominal - 1), "s-", color="black", markersize=3, linewidth=0.8)
+        steps = 100 * (regulated[1:] / regulated[:-1] - 1)
+        print(f"plot_datasheet: regulated means {regulated[0]:.4f} to {regulated[-1]:.4f} V, "
+              f"steps {steps.min():.3f} to {steps.max():.3f} %")
     markers = {"tt_3v3_27": "s", "ss_3v0_m10": "v", "ff_3v6_70": "^"}
     for corner in CORNERS:
         found = readings[corner]
@@ -195,8 +210,10 @@ def plot_trim_transfer(args, names):
     axis.axhspan(*WINDOW, color="grey", alpha=0.1)
     axis.set(ylabel="VOUT (V)")
     axis.legend(fontsize=6.5, loc="upper left")
-    axis.set_title(f"Trim transfer: divider, mux and comparator trip (no mismatch) and whole-macro readings\n"
-                   f"open markers: {names['trim']}", fontsize=9)
+    heading = "Trim transfer: divider, mux and comparator trip (no mismatch) and whole-macro readings"
+    if regulated is None:
+        heading += "; the regulated output at every code was not given"
+    axis.set_title(f"{heading}\nopen markers: {names['trim']}", fontsize=9)
 
     # Show each code's error against its nominal level
     error_axis.plot(codes, 100 * (centres / nominal - 1), "o-", color="tab:blue", markersize=4)
@@ -324,6 +341,7 @@ def main():
     parser.add_argument("--model", help="signoff output folder with the model records; default the startup folder")
     parser.add_argument("--transfer", default="build/trim_transfer",
                         help="signoff output folder with the trim_transfer records")
+    parser.add_argument("--regulated", help="signoff output folder with the trim_regulated records, when run")
     parser.add_argument("--gds", default="build/gds/neva_core.gds")
     parser.add_argument("--commit", help="commit of every record; default the checkout")
     parser.add_argument("--commit-of", action="append", default=[], metavar="BENCH=COMMIT",
