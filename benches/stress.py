@@ -16,17 +16,18 @@ from measure.waveform import MeasureError, read_table  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = ("neva_core", "neva_bias")
 RELEASE = 2e-6
-HALF_PERIOD = 50e-9
 RECORD = "stress_forward.txt"
 
 # Code 1111 runs the ladder at its highest output; the drop to 0000 makes an idle gap of several microseconds
 # before the next burst, whose first edge meets the widest stage gap.
 SEQUENCE = """
 .param t_release={release} code=15 t_code=16u code_after=0 t_enter=26u t_leave=1 t_clock=1.2u ibias_open=0 vref_open=0 vout_start=0 t_letgo=10n
-.include {root}/benches/lib/macro_sources.spice
+{sources}
 .options method=gear
 {tran}
 """
+CLOCK_PERIOD = 100e-9
+CLOCK_LINE = "Vclk clk_source 0 pulse(0 {vdd} {t_clock} 2n 2n 48n 100n)"
 
 # Force 50 ps steps only at ff, where gate_oxide is judged. Elsewhere the sources' breakpoints pin every edge.
 FINE = ".tran 50p 28u 0 50p"
@@ -41,14 +42,36 @@ def steps_for(corner, choice):
     return FINE if corner.name.startswith("ff") else ADAPTIVE
 
 
+def sources_for(period):
+    """The whole-macro sources, inlined with another clock period where one is asked for."""
+    if period == CLOCK_PERIOD:
+        return f".include {ROOT}/benches/lib/macro_sources.spice"
+    with open(os.path.join(ROOT, "benches", "lib", "sources.spice")) as handle:
+        text = handle.read()
+    if text.count(CLOCK_LINE) != 1:
+        raise MeasureError("the clock source line of sources.spice is not the expected one")
+    width = f"{(period / 2 - 2e-9):g}"
+    text = text.replace(CLOCK_LINE, f"Vclk clk_source 0 pulse(0 {{vdd}} {{t_clock}} 2n 2n {width} {period:g})")
+    with open(os.path.join(ROOT, "benches", "lib", "macro_sources.spice")) as handle:
+        macro = handle.read()
+    include = ".include $ROOT/benches/lib/sources.spice"
+    if macro.count(include) != 1:
+        raise MeasureError("macro_sources.spice does not include sources.spice exactly once")
+    return macro.replace(include, text)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--steps", choices=("corner", "fine", "adaptive"),
                         default=os.environ.get("NEVA_STRESS_STEPS", "corner"))
+    # The crossing run of the design review's R1 takes CLK at 1 MHz
+    parser.add_argument("--clock-period", type=float,
+                        default=float(os.environ.get("NEVA_STRESS_CLOCK_PERIOD", CLOCK_PERIOD)))
     args = parser.parse_args()
     corner = Corner()
     tran = steps_for(corner, args.steps)
-    print(f"stress: {corner.name}, {tran}")
+    half_period = args.clock_period / 2
+    print(f"stress: {corner.name}, {tran}, clock period {args.clock_period * 1e9:g} ns")
 
     with open(corner.netlist) as handle:
         netlist = handle.read()
@@ -79,7 +102,7 @@ def main():
         f".include {corner.header}",
         f".include {corner.netlist}",
         levels,
-        SEQUENCE.format(root=ROOT, release=f"{RELEASE:g}", tran=tran),
+        SEQUENCE.format(sources=sources_for(args.clock_period), release=f"{RELEASE:g}", tran=tran),
         ".save " + " ".join(f"v({node})" for node in nodes),
         ".save " + " ".join(stress.current_vector(name) for name in charged),
         stress.control(pairs, midpoints, junctions, charged, f"{RELEASE:g}", RECORD),
@@ -108,9 +131,9 @@ def main():
     print(f"stress: worst forward bias {edge:.3f} V at {edge_name} after release, "
           f"{ramp:.3f} V at {ramp_name} in the supply ramp")
     record = read_table(os.path.join(corner.folder, RECORD), ["time", "forward"])
-    charge, at = stress.edge_charge(record["time"], record["forward"], RELEASE, HALF_PERIOD)
+    charge, at = stress.edge_charge(record["time"], record["forward"], RELEASE, half_period)
     total = stress.total_charge(record["time"], record["forward"], RELEASE)
-    edges = int(np.floor((record["time"][-1] - RELEASE) / HALF_PERIOD))
+    edges = int(np.floor((record["time"][-1] - RELEASE) / half_period))
     print(f"stress: worst half period carries {charge * 1e15:.4g} fC of forward junction charge "
           f"(from {at * 1e6:.4f} us), {total * 1e12:.4g} pC over {edges} half periods")
 
