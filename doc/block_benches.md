@@ -53,3 +53,17 @@ The comparator and divider circuits are those of ec59387, which did not change t
 
 The comparator's delay at ss misses the 40 ns line of the architecture's comparator budget. The loop's own 150 ns
 budget holds, as div_step shows. The crossing runs are in `doc/crossings.md`.
+
+## Macro crossings
+
+Two crossings of the design review's R1 and R3 use whole-macro benches with the extracted core. Both ran at commit
+586d2d2.
+
+| run | command | figures |
+|---|---|---|
+| stress with CLK at 1 MHz, ff_3v6_70, 50 ps steps | `NEVA_STRESS_CLOCK_PERIOD=1e-6 signoff sim signoff/neva_bias.toml stress --corner ff_3v6_70` | worst gate 4.25 V (gate to bulk of xclk.xpb1), worst MIM 3.76 V, midpoint margin 3.25 V, well forward bias 0.60 V, 0.006 fC in the worst half period |
+| pd at fast process, 3.0 V, 70 C | `signoff sim benches/blocks/blocks.toml pd --corner ff_3v0_70` | 0.238 uA (VDD 0.238 uA, IBIAS 0.14 nA), VOUT settled at 1.62 V |
+
+At 1 MHz the ladder's nodes settle fully between edges, yet the worst gate stays below the 4.50 V of the 10 MHz run
+in CI, because each edge then moves less charge. The run covers release, start-up at code 1111, the drop to code 0000
+and power-down entry, all at 1 MHz, so the output does not reach regulation within its 28 us.
