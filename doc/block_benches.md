@@ -66,4 +66,5 @@ Two crossings of the design review's R1 and R3 use whole-macro benches with the 
 
 At 1 MHz the ladder's nodes settle fully between edges, yet the worst gate stays below the 4.50 V of the 10 MHz run
 in CI, because each edge then moves less charge. The run covers release, start-up at code 1111, the drop to code 0000
-and power-down entry, all at 1 MHz, so the output does not reach regulation within its 28 us.
+and power-down entry, all at 1 MHz. Only 14 clock cycles fall between release and the code change, against about 60
+for start-up at ff, so the output stays far below regulation in this run (VOUT was not saved).
