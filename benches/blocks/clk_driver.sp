@@ -6,11 +6,15 @@ neva_clkdrv phase rails into the ladder in start-up
 
 .param vdd=3.3
 
-* supplies ramped from 0 with power-down high, generator and driver apart
+* supplies ramped from 0 with power-down high, generator, driver and ladder input apart
 vgen vgen_src 0 pwl(0 0 1u {vdd})
 rgen vgen_src vdd_gen 1
 vdrv vdrv_src 0 pwl(0 0 1u {vdd})
 rdrv vdrv_src vdd_drv 1
+* The ladder's input takes about 3 pC a cycle in start-up, so it has its own source. Fed from the driver's, it was
+* counted as the driver's own switched capacitance.
+vlad vlad_src 0 pwl(0 0 1u {vdd})
+rlad vlad_src vdd_lad 1
 
 * 10 MHz clock after the ramp
 vclk clk_src 0 pulse(0 {vdd} 1.0025u 2n 2n 48n 100n)
@@ -32,7 +36,7 @@ cw_ph2 ph2 0 30f
 * Start-up moves the most charge through the diodes during each rising edge, which kicks the low rail hardest.
 vload1 ph1 load1 0
 vload2 ph2 load2 0
-xlad load1 load2 vdd_drv vout 0 neva_ladder
+xlad load1 load2 vdd_lad vout 0 neva_ladder
 cload vout 0 20p
 rload vout 0 4meg
 
@@ -71,11 +75,17 @@ let undershoot_v = -vecmin(lowest*after)
 * supply currents at 10 MHz over ten whole cycles
 meas tran drv_avg avg i(vdrv) from=2.2u to=3.2u
 meas tran gen_avg avg i(vgen) from=2.2u to=3.2u
+meas tran lad_avg avg i(vlad) from=2.2u to=3.2u
 let idd_ua = -drv_avg*1e6
 let gen_idd_ua = -gen_avg*1e6
+let ladder_input_pc = -lad_avg*1e6/10
 
-* driver energy a cycle, less the charge that the ladder takes from the supply
-let load_in = (i(vload1) + abs(i(vload1)) + i(vload2) + abs(i(vload2)))/2
+* driver energy a cycle, less the charge that the ladder takes through the rail pfets
+* Count the rail current only while the pfet's gate is low, signed. Its positive part over the whole cycle also
+* took in what the ladder draws through the nfet from VSS, and exceeded the supply's own charge.
+let pfet1_on = v(xdrv.d1) lt volts/2
+let pfet2_on = v(xdrv.d2) lt volts/2
+let load_in = i(vload1)*pfet1_on + i(vload2)*pfet2_on
 meas tran load_charge integ load_in from=2.2u to=3.2u
 let drv_cycle_pj = -drv_avg*1e-6*volts*1e12/10
 let load_cycle_pj = load_charge*volts*1e12/10
@@ -84,6 +94,7 @@ let own_cswitch_ff = own_cycle_pj/volts/volts*1e3
 
 print rise_ns fall_ns ph1_rise_ns ph1_fall_ns ph2_rise_ns ph2_fall_ns
 print nonoverlap_ns both_high_max_v both_high_max_pct undershoot_v
+print ladder_input_pc
 print idd_ua gen_idd_ua drv_cycle_pj load_cycle_pj own_cycle_pj own_cswitch_ff
 .endc
 
