@@ -8,12 +8,11 @@ xp1a d1 P1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=
 xn1a d1 P1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * drive PH1
-* The pfet sets the rise. Into the ladder in start-up (clk_driver) PH1 rises in 12.9 ns (10 to 90 %) at tt,
-* 14.5 ns at ss and 11.6 ns at ff, and falls in 1.0 ns at every corner.
+* The pfet sets the rise. Into the ladder's schematic in start-up (clk_driver) PH1 rises in 11.1 ns (10 to 90 %)
+* at tt, 12.4 ns at ss and 10.0 ns at ff, and falls in 0.4 to 0.5 ns.
 * The nfet is wide so that it holds the low rail while the other rail pumps charge through the diodes. The
-* low rail then stays below 5.4 % of VDD at the three sign-off corners (6.6 % at ff, 3.0 V and 70 C) and
-* undershoots VSS by at most 0.18 V; with 2.5 um it
-* rebounded to 24 % of VDD at tt.
+* low rail then stays below 7.4 % of VDD at the three sign-off corners and undershoots VSS by at most 0.26 V;
+* with 2.5 um it rebounded to 24 % of VDD at tt.
 xp1b PH1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 xn1b PH1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
@@ -22,8 +21,8 @@ xp2a d2 P2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=
 xn2a d2 P2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * drive PH2
-* PH2 carries two flyers to PH1's three, so it rises faster (8.2 ns at tt, 9.4 ns at ss, 7.3 ns at ff)
-* and falls in 0.6 to 0.7 ns.
+* PH2 carries two flyers to PH1's three, so it rises faster (7.1 ns at tt, 8.2 ns at ss, 6.3 ns at ff)
+* and falls in 0.3 ns.
 xp2b PH2 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 xn2b PH2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 

@@ -107,9 +107,8 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
        the other rose, and both rails sat above 10 % together for up to 9.7 ns.
      - minor; false claims
      - The rail nfets are 10 um wide. The netlist comments give the measured edges.
-     - Block bench ``clk_driver`` at the three sign-off corners: the low rail stays below 5.4 % of VDD (6.6 % at the
-       ff, 3.0 V crossing) and undershoots by at most
-       0.17 V.
+     - Block bench ``clk_driver`` at the three sign-off corners: the low rail stays below 7.4 % of VDD and
+       undershoots by at most 0.26 V (ladder schematic without wire loads, e0cd4b3).
    * - D5
      - In power-down the foot clamp lifts VOUT through the string toward about 0.54 VDD.
      - minor

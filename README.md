@@ -84,7 +84,7 @@ by `layout/neva_core.py`, and neva_bias (the macro) joins it with the other bloc
 | block | contents |
 |---|---|
 | neva_clkgen | CLK stopped by PD at the first gate, a latch clock gate that samples EN while CLK is low, a cross-coupled NOR pair with starved delay inverters; both phases low in power-down |
-| neva_clkdrv | two inverter chains with 10 um rail nfets; into the ladder in start-up PH1 rises in 11.6 to 14.5 ns and PH2 in 7.3 to 9.4 ns (10 to 90 %), both fall in 0.6 to 1.1 ns, and the low rail stays below 5.4 % of VDD at the three sign-off corners and 6.6 % at the ff, 3.0 V crossing (`clk_driver`) |
+| neva_clkdrv | two inverter chains with 10 um rail nfets; into the ladder in start-up PH1 rises in 10.0 to 12.4 ns and PH2 in 6.3 to 8.2 ns (10 to 90 %), both fall in 0.3 to 0.5 ns, the low rail stays below 7.4 % of VDD at the three sign-off corners, and the drivers switch 0.17 to 0.22 pF of their own (`clk_driver`, e0cd4b3) |
 | neva_ladder | 5 diode-connected pfets with cross-coupled bulk pairs at twice the diode width, 1.4 pF flyers, stages 3 to 5 as series pairs of 2.8 pF MIMs |
 | neva_divider | 8 MOhm res_xhigh_po string with a capacitive divider across it (C_bot to the string's foot), a 16-tap NMOS mux opened in power-down, a foot switch and a power-down clamp |
 | neva_comp | PMOS-input two-stage comparator with hysteresis, a Schmitt restoring stage with regenerative feedback, the input parked at VREF and an open VREF pulled low, the IBIAS path opened in power-down, a bias-present detector |

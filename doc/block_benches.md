@@ -10,15 +10,20 @@ drawn core's extraction supplies them in the macro benches. No block bench below
 clk_driver drives the ladder in start-up with neva_clkgen and neva_clkdrv. The low rail is the largest value of the
 lower of the two rails while the other rises, so it covers both rebound and overlap.
 
-| corner | PH1 / PH2 rise, 10 to 90 % (ns) | fall (ns) | gap at 10 % (ns) | low rail (V, % of VDD) | undershoot (V) | commit |
-|---|---|---|---|---|---|---|
-| tt_3v3_27 | 12.9 / 8.2 | 1.0 / 0.64 | 5.0 | 0.158, 4.8 % | 0.115 | df04ee9 |
-| ss_3v0_m10 | 14.5 / 9.4 | 1.0 / 0.66 | 6.6 | 0.125, 4.2 % | 0.062 | df04ee9 |
-| ff_3v6_70 | 11.6 / 7.3 | 1.1 / 0.64 | 3.9 | 0.195, 5.4 % | 0.174 | df04ee9 |
+| corner | PH1 / PH2 rise, 10 to 90 % (ns) | fall (ns) | gap at 10 % (ns) | low rail (V, % of VDD) | undershoot (V) | own switched capacitance (fF) | commit |
+|---|---|---|---|---|---|---|---|
+| tt_3v3_27 | 11.1 / 7.1 | 0.38 / 0.28 | 5.5 | 0.211, 6.4 % | 0.192 | 194 | e0cd4b3 |
+| ss_3v0_m10 | 12.4 / 8.2 | 0.36 / 0.31 | 7.1 | 0.164, 5.5 % | 0.130 | 169 | e0cd4b3 |
+| ff_3v6_70 | 10.0 / 6.3 | 0.52 / 0.30 | 4.4 | 0.265, 7.4 % | 0.260 | 222 | e0cd4b3 |
 
-The driver's own switched capacitance reads 688, 876 and 538 fF at tt, ss and ff, against the architecture's
-0.3 pF budget. The first-cut sizes read 0.90 pF on the same bench, so the budget was missed before the change, and
-the cause is not yet understood.
+The ladder here is its schematic without wire loads. At df04ee9, with the ladder's estimated wire loads, the edges
+were slower (PH1 rising in 12.9 ns at tt) and the low rail stayed below 5.4 %.
+
+The own switched capacitance includes the bench's 30 fF of wire on each rail and meets the architecture's 0.3 pF
+budget at every corner. Up to e0cd4b3 the bench read 538 to 876 fF, because it fed the ladder's input (about 3 pC a
+cycle in start-up) from the driver's source and took the positive rail current over the whole cycle as the ladder's
+charge. With linear loads in place of the ladder (4.2 and 2.8 pF) the same measure reads 121 fF at tt, and the
+crowbar current of the rail pairs comes to 24 fF a cycle into the ladder and 2.5 fF into the linear loads.
 
 clk_phases, run during the driver work (commits 3f37ced to df04ee9, in which neva_clkgen did not change), gives a non-overlap of 5.6, 7.2 and 4.5 ns at tt, ss and ff, no phase edge in power-down, and
 both phases low there.

@@ -56,9 +56,11 @@ specification's power-up starts from 0 V, so the bench now holds VOUT at 0 V wit
 ## The low phase rail rebounded
 
 With a 2.5 um rail nfet, the transfer current through the diodes lifted the held rail to 24 % of VDD at tt while the
-other rail rose, so both rails sat above 10 % together. The rail nfets are now 10 um wide, and on `clk_driver` into
-the ladder in start-up the low rail stays below 5.4 % of VDD at the three sign-off corners and 6.6 % at the fast,
-3.0 V and 70 C crossing, and undershoots VSS by at most 0.18 V.
+other rail rose, so both rails sat above 10 % together. The rail nfets are now 10 um wide. On `clk_driver` into
+the ladder in start-up, with the ladder's estimated wire loads, the low rail stayed below 5.4 % of VDD at the three
+sign-off corners and 6.6 % at the fast, 3.0 V and 70 C crossing. Since the ladder's schematic lost its wire loads
+(they come from the drawn core's extraction) the same bench reads 6.4, 5.5 and 7.4 % at tt, ss and ff, and an
+undershoot of at most 0.26 V (e0cd4b3).
 The fall is then set by the pre-driver, which also cut the undershoot.
 
 ## Comparator bias diode stopped the simulator
