@@ -22,8 +22,9 @@ were slower (PH1 rising in 12.9 ns at tt) and the low rail stayed below 5.4 %.
 The own switched capacitance includes the bench's 30 fF of wire on each rail and meets the architecture's 0.3 pF
 budget at every corner. Up to e0cd4b3 the bench read 538 to 876 fF, because it fed the ladder's input (about 3 pC a
 cycle in start-up) from the driver's source and took the positive rail current over the whole cycle as the ladder's
-charge. With linear loads in place of the ladder (4.2 and 2.8 pF) the same measure reads 121 fF at tt, and the
-crowbar current of the rail pairs comes to 24 fF a cycle into the ladder and 2.5 fF into the linear loads.
+charge. A one-off variant of the bench at tt, not kept, put linear loads (4.2 and 2.8 pF) in place of the ladder and
+read 121 fF; it also put the crowbar charge of the rail pairs at 24 fF a cycle into the ladder and 2.5 fF into the
+linear loads.
 
 clk_phases, run during the driver work (commits 3f37ced to df04ee9, in which neva_clkgen did not change), gives a non-overlap of 5.6, 7.2 and 4.5 ns at tt, ss and ff, no phase edge in power-down, and
 both phases low there.
