@@ -285,8 +285,6 @@ cover them.
 | efficiency_stretch | The 14 % stretch figure is missed: 12.55 % at tt on the extracted core. |
 | well_bias_0v4 | The architecture's 0.4 V bound on p+ to n-well forward bias is out of reach after three recorded attempts. The bias is bounded at 0.65 V and the forward charge at 1 fC a half period instead. |
 | comparator_delay | The comparator's delay at ss is 40 ns rising and 60 ns falling on its block bench, above the architecture's 40 ns line. The loop's 150 ns budget holds. |
-| driver_switched_cap | The phase drivers' own switched capacitance reads 0.54 to 0.88 pF against the architecture's 0.3 pF budget, and the cause is not understood. |
-| crossings_r1_r3 | The stress bench at ff with CLK at 1 MHz and the pd bench at ff, 3.0 V and 70 C have not run. |
 | stress_schematic_ff | The stress bench on the schematic core stopped at ff on a time step too small at power-down entry, so the schematic column has no stress figure at ff. The extracted run completes. |
 
 Beyond that list, the following were not run for this datasheet: the regulated output at all 16 codes (only the trip
