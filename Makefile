@@ -46,7 +46,7 @@ SCHEMATIC_RUN ?= build/schematic_run
 SCHEMATIC_COMMIT ?= ca12283
 TRANSFER_RUN ?= build/trim_transfer
 TRANSFER_COMMIT ?= $(shell git rev-parse --short HEAD)
-REGULATED_RUN ?=
+REGULATED_RUN ?= build/trim_regulated
 REGULATED_COMMIT ?= $(shell git rev-parse --short HEAD)
 MODEL ?=
 datasheet: layout

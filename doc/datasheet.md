@@ -202,23 +202,30 @@ verified).
 
 ![trim transfer](trim_transfer.png)
 
-The line with points is the trip centre (the middle of the rising and falling trip) of the divider, mux and
-comparator at each of the 16 codes, with no mismatch, at tt, 3.3 V and 27 C. It comes from the trim_transfer block
-bench, which runs the trip_mc deck on a slow triangle at every code, and the shaded band spans the falling to the
-rising trip. The open markers are the regulated means of the whole macro that the trim bench of the CI run read at
-3.3 V and 27 C, at the codes its search visited, one marker shape a process corner. The regulated mean is not the
-trip centre, because the limit cycle's overshoot and decay sit around it, so at tt the regulated means lie 13 to 15
-mV above the trip centres of the same codes.
+The black line is the regulated mean of the whole macro at each of the 16 codes, at tt, 3.3 V and 27 C, on the
+extracted core (trim_regulated block bench, commit 9db0f60). Each reading is released from a held output just above
+its level, as in production trim, and averages ten limit cycles with the 20 pF and 8 MOhm load. The output runs from
+7.710 V at 0000 to 8.304 V at 1111 and rises at every code, by 0.46 to 0.58 % a step, and it lies within 0.14 % of
+the nominal level at every code.
 
-On the transfer bench (commit 21621c7, schematic divider, mux and comparator) the trip centre runs from 7.692 V at
-0000 to 8.293 V at 1111 and rises at every code, by 0.48 to 0.52 % a step. It lies 0.11 to 0.24 % below the nominal
-level, furthest below in the middle codes, and the hysteresis is 0.73 to 0.87 % of the output. Production trim
-absorbs this offset together with the part's own error. The full regulated transfer at all 16 codes was not run,
-because it costs about 2.5 minutes a code on one core.
+The blue line is the trip centre (the middle of the rising and falling trip) of the divider, mux and comparator
+alone at each code, with no mismatch, at tt, 3.3 V and 27 C. It comes from the trim_transfer block bench (commit
+21621c7, schematic divider, mux and comparator), which runs the trip_mc deck on a slow triangle at every code, and
+the shaded band spans the falling to the rising trip. The trip centre runs from 7.692 V to 8.293 V, by 0.48 to
+0.52 % a step, 0.11 to 0.24 % below the nominal level, and the hysteresis is 0.73 to 0.87 % of the output. The
+regulated mean lies 10 to 19 mV above the trip centre of the same code, because the limit cycle's overshoot and
+decay sit around the trips.
 
-Run the transfer bench with:
+The open markers are the readings that the trim bench of the CI run (commit ca12283) took at 3.3 V and 27 C at the
+codes its search visited, one marker shape a process corner. At tt they equal the black line's readings of the same
+codes.
+
+Run the two block benches with:
 
     signoff sim benches/blocks/blocks.toml trim_transfer --corner tt_3v3_27 --out build/trim_transfer
+    signoff sim benches/blocks/blocks.toml trim_regulated --corner tt_3v3_27 --out build/trim_regulated
+
+The second takes about 32 minutes on one core.
 
 ## Power-down
 
@@ -287,18 +294,22 @@ cover them.
 | comparator_delay | The comparator's delay at ss is 40 ns rising and 60 ns falling on its block bench, above the architecture's 40 ns line. The loop's 150 ns budget holds. |
 | stress_schematic_ff | The stress bench on the schematic core stopped at ff on a time step too small at power-down entry, so the schematic column has no stress figure at ff. The extracted run completes. |
 
-Beyond that list, the following were not run for this datasheet: the regulated output at all 16 codes (only the trip
-centres and the trim bench's own readings are shown), the macro's behaviour with CLK stopped or off frequency, and
-any layout of the blocks other than neva_core.
+Beyond that list, the following were not run for this datasheet: the regulated output at all 16 codes at ss and ff
+(only at tt), the trip centres with mismatch at every code, the macro's behaviour with CLK stopped or off
+frequency, and any layout of the blocks other than neva_core.
 
 ## Regenerating this datasheet
 
-The specification table and the plots are generated from the folder that `signoff run signoff/neva_bias.toml` leaves
-(the CI run), the schematic run and the trim transfer records. With the CI run in `RUN` at commit `COMMIT`, run:
+The specification table and the plots are generated from the folder that `signoff run signoff/neva_bias.toml`
+leaves (the CI run), the schematic run and the records of the two trim block benches. With the CI run's folder in
+`RUN` at commit `COMMIT`, run:
 
     make datasheet DATASHEET_RUN=RUN/build/signoff/neva_bias DATASHEET_COMMIT=COMMIT \
-        SCHEMATIC_RUN=build/schematic_run TRANSFER_RUN=build/trim_transfer
+        SCHEMATIC_RUN=build/schematic_run SCHEMATIC_COMMIT=ca12283 \
+        TRANSFER_RUN=build/trim_transfer TRANSFER_COMMIT=21621c7 \
+        REGULATED_RUN=build/trim_regulated REGULATED_COMMIT=9db0f60
 
-Add `MODEL=1` once the run holds the model bench, to add the model column. `scripts/datasheet_table.py` rewrites the
-table between its markers in this file, and `scripts/plot_datasheet.py` writes every plot into `doc/`. Either fails
-on a missing or unparsed record and draws nothing in its place.
+Add `MODEL=1` once the run holds the model bench, to add the model column. `scripts/datasheet_table.py` rewrites
+the table between its markers in this file, and `scripts/plot_datasheet.py` writes every plot into `doc/`. Either
+fails on a missing or unparsed record and draws nothing in its place. The prose around the table and the plots
+quotes figures from the runs named in it, and must be read again when they are regenerated from another run.
