@@ -213,8 +213,8 @@ alone at each code, with no mismatch, at tt, 3.3 V and 27 C. It comes from the t
 21621c7, schematic divider, mux and comparator), which runs the trip_mc deck on a slow triangle at every code, and
 the shaded band spans the falling to the rising trip. The trip centre runs from 7.692 V to 8.293 V, by 0.48 to
 0.52 % a step, 0.11 to 0.24 % below the nominal level, and the hysteresis is 0.73 to 0.87 % of the output. The
-regulated mean lies 10 to 19 mV above the trip centre of the same code, because the limit cycle's overshoot and
-decay sit around the trips.
+regulated mean lies 10 to 19 mV above the trip centre of the same code. The two are different measures, since the
+regulated mean includes each burst's overshoot past the upper trip, and the difference was not analysed further.
 
 The open markers are the readings that the trim bench of the CI run (commit ca12283) took at 3.3 V and 27 C at the
 codes its search visited, one marker shape a process corner. At tt they equal the black line's readings of the same
