@@ -229,7 +229,9 @@ def plot_trim_transfer(args, names):
 
 
 def energy_branches(figures):
-    return {name[2:-3]: value for name, value in figures.items() if re.fullmatch(r"e_\w+_nj", name)}
+    # Skip the transistor figures that the model bench prints beside its own for comparison
+    return {name[2:-3]: value for name, value in figures.items()
+            if re.fullmatch(r"e_\w+_nj", name) and not name.endswith("_transistor_nj")}
 
 
 def plot_energy(args, names):
