@@ -74,3 +74,11 @@ At 1 MHz the ladder's nodes settle fully between edges, yet the worst gate stays
 in CI, because each edge then moves less charge. The run covers release, start-up at code 1111, the drop to code 0000
 and power-down entry, all at 1 MHz. Only 14 clock cycles fall between release and the code change, against about 60
 for start-up at ff, so the output stays far below regulation in this run (VOUT was not saved).
+
+## Trim transfer
+
+trim_transfer trips the divider, mux and comparator (schematic, no mismatch) at all 16 codes at tt, 3.3 V and 27 C.
+The trip centres run from 7.692 to 8.293 V in steps of 0.48 to 0.52 %, with a hysteresis of 0.73 to 0.87 % of the
+output (21621c7). trim_regulated reads the whole macro's regulated mean at every code on the extracted core at tt.
+It runs from 7.710 to 8.304 V in steps of 0.46 to 0.58 %, within 0.14 % of the nominal gain of each code (9db0f60),
+and took about 32 minutes on one core.
