@@ -10,15 +10,21 @@ drawn core's extraction supplies them in the macro benches. No block bench below
 clk_driver drives the ladder in start-up with neva_clkgen and neva_clkdrv. The low rail is the largest value of the
 lower of the two rails while the other rises, so it covers both rebound and overlap.
 
-| corner | PH1 / PH2 rise, 10 to 90 % (ns) | fall (ns) | gap at 10 % (ns) | low rail (V, % of VDD) | undershoot (V) | commit |
-|---|---|---|---|---|---|---|
-| tt_3v3_27 | 12.9 / 8.2 | 1.0 / 0.64 | 5.0 | 0.158, 4.8 % | 0.115 | df04ee9 |
-| ss_3v0_m10 | 14.5 / 9.4 | 1.0 / 0.66 | 6.6 | 0.125, 4.2 % | 0.062 | df04ee9 |
-| ff_3v6_70 | 11.6 / 7.3 | 1.1 / 0.64 | 3.9 | 0.195, 5.4 % | 0.174 | df04ee9 |
+| corner | PH1 / PH2 rise, 10 to 90 % (ns) | fall (ns) | gap at 10 % (ns) | low rail (V, % of VDD) | undershoot (V) | own switched capacitance (fF) | commit |
+|---|---|---|---|---|---|---|---|
+| tt_3v3_27 | 11.1 / 7.1 | 0.38 / 0.28 | 5.5 | 0.211, 6.4 % | 0.192 | 194 | e0cd4b3 |
+| ss_3v0_m10 | 12.4 / 8.2 | 0.36 / 0.31 | 7.1 | 0.164, 5.5 % | 0.130 | 169 | e0cd4b3 |
+| ff_3v6_70 | 10.0 / 6.3 | 0.52 / 0.30 | 4.4 | 0.265, 7.4 % | 0.260 | 222 | e0cd4b3 |
 
-The driver's own switched capacitance reads 688, 876 and 538 fF at tt, ss and ff, against the architecture's
-0.3 pF budget. The first-cut sizes read 0.90 pF on the same bench, so the budget was missed before the change, and
-the cause is not yet understood.
+The ladder here is its schematic without wire loads. At df04ee9, with the ladder's estimated wire loads, the edges
+were slower (PH1 rising in 12.9 ns at tt) and the low rail stayed below 5.4 %.
+
+The own switched capacitance includes the bench's 30 fF of wire on each rail and meets the architecture's 0.3 pF
+budget at every corner. Up to e0cd4b3 the bench read 538 to 876 fF, because it fed the ladder's input (about 3 pC a
+cycle in start-up) from the driver's source and took the positive rail current over the whole cycle as the ladder's
+charge. A one-off variant of the bench at tt, not kept, put linear loads (4.2 and 2.8 pF) in place of the ladder and
+read 121 fF; it also put the crowbar charge of the rail pairs at 24 fF a cycle into the ladder and 2.5 fF into the
+linear loads.
 
 clk_phases, run during the driver work (commits 3f37ced to df04ee9, in which neva_clkgen did not change), gives a non-overlap of 5.6, 7.2 and 4.5 ns at tt, ss and ff, no phase edge in power-down, and
 both phases low there.
@@ -53,3 +59,26 @@ The comparator and divider circuits are those of ec59387, which did not change t
 
 The comparator's delay at ss misses the 40 ns line of the architecture's comparator budget. The loop's own 150 ns
 budget holds, as div_step shows. The crossing runs are in `doc/crossings.md`.
+
+## Macro crossings
+
+Two crossings of the design review's R1 and R3 use whole-macro benches with the extracted core. Both ran at commit
+586d2d2.
+
+| run | command | figures |
+|---|---|---|
+| stress with CLK at 1 MHz, ff_3v6_70, 50 ps steps | `NEVA_STRESS_CLOCK_PERIOD=1e-6 signoff sim signoff/neva_bias.toml stress --corner ff_3v6_70` | worst gate 4.25 V (gate to bulk of xclk.xpb1), worst MIM 3.76 V, midpoint margin 3.25 V, well forward bias 0.60 V, 0.006 fC in the worst half period |
+| pd at fast process, 3.0 V, 70 C | `signoff sim benches/blocks/blocks.toml pd --corner ff_3v0_70` | 0.238 uA (VDD 0.238 uA, IBIAS 0.14 nA), VOUT settled at 1.62 V |
+
+At 1 MHz the ladder's nodes settle fully between edges, yet the worst gate stays below the 4.50 V of the 10 MHz run
+in CI, because each edge then moves less charge. The run covers release, start-up at code 1111, the drop to code 0000
+and power-down entry, all at 1 MHz. Only 14 clock cycles fall between release and the code change, against about 60
+for start-up at ff, so the output stays far below regulation in this run (VOUT was not saved).
+
+## Trim transfer
+
+trim_transfer trips the divider, mux and comparator (schematic, no mismatch) at all 16 codes at tt, 3.3 V and 27 C.
+The trip centres run from 7.692 to 8.293 V in steps of 0.48 to 0.52 %, with a hysteresis of 0.73 to 0.87 % of the
+output (21621c7). trim_regulated reads the whole macro's regulated mean at every code on the extracted core at tt.
+It runs from 7.710 to 8.304 V in steps of 0.46 to 0.58 %, within 0.14 % of the nominal gain of each code (9db0f60),
+and took about 32 minutes on one core.
