@@ -63,9 +63,10 @@ def main():
         tag = "search" if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else "corner"
         return mean_output(corner, code, vdd, temp, tag)
 
-    code, _, held = trim_and_hold(measure, (TRIM_VDD, TRIM_TEMP), (corner.vdd, corner.temp))
+    code, _, held, rejected = trim_and_hold(measure, (TRIM_VDD, TRIM_TEMP), (corner.vdd, corner.temp))
     print(f"vout_mean_v = {held:.6g}")
     print(f"code = {code}")
+    print(f"trim_rejected = {int(rejected is not None)}")
     return 0
 
 

@@ -101,13 +101,15 @@ def main():
     untrimmed = untrimmed_error_pct(measure(0b0111, TRIM_VDD, TRIM_TEMP), measure(0b1000, TRIM_VDD, TRIM_TEMP))
 
     # Trim at 3.3 V and 27 C, then hold the code at the corner
-    code, _, held = trim_and_hold(measure, (TRIM_VDD, TRIM_TEMP), (corner.vdd, corner.temp),
-                                  log=lambda line: print(f"trip_mc: {line}"))
+    # A part that trim rejects still reports the trip of the code it kept, so its error is judged like any other.
+    code, _, held, rejected = trim_and_hold(measure, (TRIM_VDD, TRIM_TEMP), (corner.vdd, corner.temp),
+                                            log=lambda line: print(f"trip_mc: {line}"))
     up, down = trips[(code, corner.vdd, corner.temp)]
 
     print(f"err_untrimmed_pct = {untrimmed:.6g}")
     print(f"err_trimmed_cold_pct = {error_pct(held):.6g}")
     print(f"code = {code}")
+    print(f"trim_rejected = {int(rejected is not None)}")
     print(f"hyst_pct = {hysteresis_pct(up, down):.6g}")
     return 0
 

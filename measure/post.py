@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, first_crossing, integral, limit_cycles, read_table, runts
+from measure.waveform import MeasureError, crossings, first_crossing, integral, limit_cycles, read_table, runts
 
 LOAD_F = 20e-12
 TARGET_V = 8.0
@@ -17,6 +17,9 @@ RUNT_S = 20e-9
 # A pump that never reaches 7.2 V must read above the 15 us limit, so the record runs at least this long after
 # release.
 STARTUP_RECORD_S = 16e-6
+
+# A pump that never forms a limit cycle is read over this last part of the record instead.
+STEADY_WINDOW_S = 10e-6
 
 # Power-down is read as settled when the load's displacement current over the window stays below this.
 SETTLED_A = 20e-9
@@ -69,9 +72,29 @@ def startup(table):
     return result
 
 
-def regulation(table, cycles):
+def steady_output(table, window):
+    """Mean and peak-to-peak of VOUT over the last window of the record."""
+    t, vout = table["time"], table["v(vout)"]
+    start, stop = float(t[-1]) - window, float(t[-1])
+    if start <= t[0]:
+        raise MeasureError(f"the record is shorter than the {1e6 * window:g} us window")
+    inside = t >= start
+    return {
+        "vout_mean_v": integral(t, vout, start, stop) / window,
+        "ripple_pp_pct": 100 * float(vout[inside].max() - vout[inside].min()) / TARGET_V,
+    }
+
+
+def regulation(table, cycles, window=STEADY_WINDOW_S):
     t = table["time"]
     half = float(np.median(table["v(vdd)"])) / 2
+
+    # Read a pump that never cycles over the record's end, so a broken loop still gives its output
+    # A record with some cycles but too few for the average is a short record, and still fails.
+    if len(crossings(t, table["v(xdut.en)"], half, "rise")) < 2:
+        print(f"reg: no limit cycle found, VOUT read over the last {1e6 * window:g} us of the record",
+              file=sys.stderr)
+        return steady_output(table, window)
     cycle = limit_cycles(t, table["v(vout)"], table["v(xdut.en)"], half, cycles)
     i_vdd, i_bias = supply_currents(table)
     span = cycle["stop"] - cycle["start"]

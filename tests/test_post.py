@@ -134,6 +134,50 @@ def test_regulation_too_few_cycles_fails():
         post.regulation(record(t, vout, i_vdd, 2e-6, enable=enable), 10)
 
 
+def stalled_record(stop=45e-6, points=45001):
+    """EN rises once at release and stays high, and VOUT sags from a first burst towards a flat end."""
+    t = np.linspace(0, stop, points)
+    enable = np.where(t > 2.2e-6, 3.3, 0.0)
+    vout = np.where(t < 30e-6, 3.0, 2.0 + 0.1 * np.sin(2 * np.pi * t / 1e-6))
+    return t, vout, enable
+
+
+def test_regulation_without_limit_cycle_reads_the_record_end(capsys):
+    t, vout, enable = stalled_record()
+    figures = post.regulation(record(t, vout, 5e-6, 2e-6, enable=enable), 10)
+    assert figures["vout_mean_v"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["ripple_pp_pct"] == pytest.approx(100 * 0.2 / 8.0, rel=1e-3)
+    assert "idd_ua" not in figures and "en_runts" not in figures
+    assert "no limit cycle" in capsys.readouterr().err
+
+
+def test_regulation_without_limit_cycle_takes_only_the_window():
+    # The 3.0 V part of the record lies before the last 10 us and must not count, with EN stuck low as well
+    t, vout, enable = stalled_record()
+    for stuck in (enable, np.zeros_like(t)):
+        figures = post.regulation(record(t, vout, 5e-6, 2e-6, enable=stuck), 10)
+        assert figures["vout_mean_v"] == pytest.approx(2.0, abs=1e-3)
+    wide = post.regulation(record(t, vout, 5e-6, 2e-6, enable=enable), 10, window=20e-6)
+    assert wide["vout_mean_v"] == pytest.approx((5 * 3.0 + 15 * 2.0) / 20, abs=1e-3)
+
+
+def test_regulation_without_limit_cycle_in_a_short_record_fails():
+    t, vout, enable = stalled_record(stop=8e-6, points=8001)
+    with pytest.raises(MeasureError):
+        post.regulation(record(t, vout, 5e-6, 2e-6, enable=enable), 10)
+
+
+def test_garbled_reg_record_fails(tmp_path):
+    header = "time v(vout) v(vdd) i(vsupply) i(vbias_supply) v(xdut.en)\n"
+    rows = [f"{n * 1e-6:g} 2.0 3.3 0 0 3.3\n" for n in range(30)]
+    rows[20] = "2e-05 2.0 3.3 garbled 0 3.3\n"
+    (tmp_path / "reg.txt").write_text(header + "".join(rows))
+    assert post.main(["reg", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "reg.txt").write_text(header.replace(" v(xdut.en)", "") + "0 2 3.3 0 0\n1e-6 2 3.3 0 0\n"
+                                      "2e-6 2 3.3 0 0\n")
+    assert post.main(["reg", "--dir", str(tmp_path)]) == 1
+
+
 # power-down
 
 def test_power_down_sign_and_window():

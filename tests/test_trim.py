@@ -4,12 +4,22 @@ import math
 
 import pytest
 
-from trim.search import TrimError, best_code, nominal_gain, search
+from trim.production import trim_and_hold
+from trim.search import TrimError, best_code, nominal_gain, rejection, response_gain, search
 
 
 def divider(error):
     """Output of an ideal trimmed divider with an untrimmed error."""
     return lambda code: 8.0 * (1 + error) * nominal_gain(code)
+
+
+def reversed_divider(error):
+    """The same divider with its mux taps in reverse order."""
+    return lambda code: 8.0 * (1 + error) * nominal_gain(15 - code)
+
+
+def quiet(line):
+    pass
 
 
 def test_known_divider_answer_over_trim_range():
@@ -71,8 +81,6 @@ def test_empty_readings_fail():
 
 
 def test_trim_and_hold_reads_the_held_code_at_the_corner():
-    from trim.production import trim_and_hold
-
     calls = []
 
     def measure(code, vdd, temp):
@@ -81,7 +89,8 @@ def test_trim_and_hold_reads_the_held_code_at_the_corner():
         cold = 0.005 if (vdd, temp) == (3.0, -10.0) else 0.0
         return 8.0 * (1.01 + cold) * nominal_gain(code)
 
-    code, readings, held = trim_and_hold(measure, (3.3, 27.0), (3.0, -10.0), log=lambda line: None)
+    code, readings, held, rejected = trim_and_hold(measure, (3.3, 27.0), (3.0, -10.0), log=lambda line: None)
+    assert rejected is None
     assert all((vdd, temp) == (3.3, 27.0) for _, vdd, temp in calls[:-1])
     assert calls[-1] == (code, 3.0, -10.0)
     assert readings[code] == pytest.approx(8.0 * 1.01 * nominal_gain(code))
@@ -90,23 +99,101 @@ def test_trim_and_hold_reads_the_held_code_at_the_corner():
 
 
 def test_trim_and_hold_at_the_trim_point_reuses_the_reading():
-    from trim.production import trim_and_hold
-
     calls = []
 
     def measure(code, vdd, temp):
         calls.append(code)
         return 8.0 * 0.99 * nominal_gain(code)
 
-    code, readings, held = trim_and_hold(measure, (3.3, 27.0), (3.3, 27.0), log=lambda line: None)
+    code, readings, held, rejected = trim_and_hold(measure, (3.3, 27.0), (3.3, 27.0), log=lambda line: None)
+    assert rejected is None
     assert held == readings[code]
     assert len(calls) == len(readings)
 
 
 def test_trim_and_hold_refuses_a_garbled_point():
-    from trim.production import trim_and_hold
-
     with pytest.raises(TrimError):
         trim_and_hold(lambda code, vdd, temp: 8.0, (3.3,), (3.0, -10.0), log=lambda line: None)
     with pytest.raises(TrimError):
         trim_and_hold(lambda code, vdd, temp: 8.0, (3.3, 27.0), ("3.0", -10.0), log=lambda line: None)
+
+
+# response check
+
+def test_response_gain_known_answer():
+    readings = {code: divider(0.01)(code) for code in (4, 8, 12)}
+    assert response_gain(readings) == pytest.approx(1.01, rel=1e-9)
+    steep = {code: 8.0 + 0.08 * code for code in (4, 8, 12)}
+    assert response_gain(steep) == pytest.approx(2.0, rel=1e-9)
+    backwards = {code: reversed_divider(0.0)(code) for code in (8, 12, 14, 15)}
+    assert response_gain(backwards) == pytest.approx(-1.0, rel=1e-9)
+
+
+def test_reversed_response_is_rejected_with_its_reason():
+    # Taps in reverse order: the search climbs to 1111 while every reading falls
+    for step in range(-75, 76, 5):
+        error = step * 0.0005
+        code, readings = search(reversed_divider(error), log=quiet)
+        reason = rejection(readings)
+        assert reason is not None and "falls as the code rises" in reason, (error, readings)
+        slope_mv = float(reason.split(", ")[1].split(" mV")[0])
+        assert slope_mv == pytest.approx(-40.0 * (1 + error), abs=0.05), reason
+
+
+def test_reversed_part_keeps_the_best_code_and_is_reported():
+    # The best-of-all rule keeps 1000, one step low, and the part is still held and read at the corner
+    lines = []
+
+    def measure(code, vdd, temp):
+        return reversed_divider(0.0)(code)
+
+    code, readings, held, rejected = trim_and_hold(measure, (3.3, 27.0), (3.0, -10.0), log=lines.append)
+    assert code == 0b1000
+    assert held == pytest.approx(8.0 * (1 - 0.0025))
+    assert "falls as the code rises" in rejected
+    assert any("part rejected" in line for line in lines)
+
+
+def test_normal_response_is_accepted():
+    # Every untrimmed error in the trim range, with each tap off by up to 3 % of a step
+    offsets = [0.03, -0.02, 0.01, -0.03, 0.02, 0.0, -0.01, 0.03, -0.03, 0.02, -0.02, 0.01, 0.0, -0.01, 0.03, -0.02]
+    for step in range(-75, 76, 5):
+        error = step * 0.0005
+
+        def measure(code, error=error):
+            return divider(error)(code) + 0.04 * offsets[code]
+
+        code, readings = search(measure, log=quiet)
+        assert rejection(readings) is None, (error, readings)
+
+
+def test_flat_response_is_rejected():
+    readings = {0b1000: 8.00, 0b0100: 7.99, 0b0110: 7.995, 0b0111: 8.002, 0b1001: 8.004}
+    reason = rejection(readings)
+    assert reason is not None and "needed" in reason
+
+
+def test_response_in_both_orders():
+    good = {0b1000: 8.02, 0b0100: 7.86, 0b0111: 7.98}
+    bad = {0b1000: 7.98, 0b1100: 7.82, 0b1110: 7.74, 0b1111: 7.70}
+    for readings in (good, bad):
+        backwards = dict(reversed(list(readings.items())))
+        assert response_gain(backwards) == pytest.approx(response_gain(readings), rel=1e-12)
+        assert rejection(backwards) == rejection(readings)
+    assert rejection(good) is None
+    assert rejection(bad) is not None
+
+
+def test_response_with_a_missing_reading_fails():
+    with pytest.raises(TrimError):
+        rejection({0b1000: 8.0, 0b0100: None, 0b0110: 7.9})
+    with pytest.raises(TrimError):
+        rejection({0b1000: 8.0})
+
+
+def test_trim_and_hold_with_a_missing_corner_reading_fails():
+    def measure(code, vdd, temp):
+        return None if (vdd, temp) == (3.0, -10.0) else divider(0.0)(code)
+
+    with pytest.raises(TrimError):
+        trim_and_hold(measure, (3.3, 27.0), (3.0, -10.0), log=quiet)

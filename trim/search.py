@@ -6,6 +6,10 @@ CODES = 16
 STEP = 0.005
 TARGET_V = 8.0
 
+# A good part rises by one step (40 mV at 8.0 V) per code. Tap mismatch moves a step by a few percent, so a fitted
+# rise below half a step means a broken or reversed mux, not a spread part.
+LEAST_GAIN = 0.5
+
 
 class TrimError(Exception):
     pass
@@ -34,6 +38,32 @@ def best_code(readings, target=TARGET_V):
     for code, value in readings.items():
         checked(code, value)
     return min(sorted(readings), key=lambda code: abs(readings[code] - target))
+
+
+def response_gain(readings, target=TARGET_V):
+    """Least-squares rise of the output per code over the readings, in nominal steps."""
+    if len(readings) < 2:
+        raise TrimError(f"{len(readings)} readings, at least two codes are needed to judge the response")
+    codes = sorted(readings)
+    for code in codes:
+        checked(code, readings[code])
+    mean_code = sum(codes) / len(codes)
+    mean_value = sum(readings[code] for code in codes) / len(codes)
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    slope = sum((code - mean_code) * (readings[code] - mean_value) for code in codes) / spread
+    return slope / (target * STEP)
+
+
+def rejection(readings, target=TARGET_V):
+    """Reason to reject a part whose output does not rise with the code, or None for a good part."""
+    gain = response_gain(readings, target)
+    if gain < 0:
+        return (f"output falls as the code rises, {1000 * gain * target * STEP:.1f} mV per code over "
+                f"{len(readings)} readings")
+    if gain < LEAST_GAIN:
+        return (f"output rises {100 * gain:.0f} % of a step per code over {len(readings)} readings, "
+                f"at least {100 * LEAST_GAIN:.0f} % needed")
+    return None
 
 
 def search(measure, target=TARGET_V, log=print):
