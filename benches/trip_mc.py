@@ -19,6 +19,10 @@ WINDOW = 0.05
 RAMP_S = 16e-6
 HOLD_S = 2e-6
 
+# A trip outside its code's window is read again over 8.0 V +-9 % at the same slope, which holds any code with an
+# untrimmed error up to 5 %. A good part never needs it; a part with a reversed or broken mux does.
+WIDE_WINDOW = 0.09
+
 # The deck starts powered with PD low from its operating point. Released from power-down after a supply ramp, as
 # the macro decks are, 2 of 40 samples at ss stopped on a time step too small within 0.4 us of the release.
 DECK = """NEVA-BIAS trip point, code {code:04b}, {vdd:g} V, {temp:g} C
@@ -70,17 +74,41 @@ Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 """
 
 
-def trip(corner, code, vdd, temp, tag):
+class OutsideWindow(MeasureError):
+    pass
+
+
+def trip(corner, code, vdd, temp, tag, middle, window=WINDOW):
     """Rising and falling trip of the output, in volts, at one code, supply and temperature."""
-    middle = TARGET_V * nominal_gain(code)
+    ramp = RAMP_S * window / WINDOW
     bits = {f"bit{n}": vdd * ((code >> n) & 1) for n in range(4)}
     deck = DECK.format(
         code=code, vdd=vdd, temp=temp, header=corner.header_at(vdd, temp), netlist=corner.netlist,
-        vref=corner.vref, low=middle * (1 - WINDOW), high=middle * (1 + WINDOW), hold=HOLD_S, top=HOLD_S + RAMP_S,
-        end=HOLD_S + 2 * RAMP_S, half=vdd / 2, **bits)
-    output = run(deck, f"trip_{tag}_{code:04b}", corner.folder, log=lambda line: None)
+        vref=corner.vref, low=middle * (1 - window), high=middle * (1 + window), hold=HOLD_S, top=HOLD_S + ramp,
+        end=HOLD_S + 2 * ramp, half=vdd / 2, **bits)
+    try:
+        output = run(deck, f"trip_{tag}_{code:04b}", corner.folder, log=lambda line: None)
+    except MeasureError as error:
+        # A find that never meets its level means that EN never switched inside the triangle
+        if "out of interval" in str(error):
+            raise OutsideWindow(str(error)) from error
+        raise
     found = figures(output, ["up", "down"])
     return found["up"], found["down"]
+
+
+def trip_anywhere(read, code, log=print):
+    """Trip of one code in its own window, or in the wide window when it lies outside.
+
+    read(middle, window, tag) returns the rising and falling trip. Any other failure, or a trip outside the wide
+    window too, fails.
+    """
+    try:
+        return read(TARGET_V * nominal_gain(code), WINDOW, "")
+    except OutsideWindow:
+        log(f"code {code:04b} does not trip within {100 * WINDOW:g} % of {TARGET_V * nominal_gain(code):.3f} V, "
+            f"reading it again within {100 * WIDE_WINDOW:g} % of {TARGET_V:g} V")
+    return read(TARGET_V, WIDE_WINDOW, "wide_")
 
 
 def main():
@@ -92,7 +120,9 @@ def main():
         key = (code, vdd, temp)
         if key not in trips:
             tag = "warm" if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else "corner"
-            trips[key] = trip(corner, code, vdd, temp, tag)
+            trips[key] = trip_anywhere(
+                lambda middle, window, prefix: trip(corner, code, vdd, temp, prefix + tag, middle, window), code,
+                log=lambda line: print(f"trip_mc: {line}"))
             up, down = trips[key]
             print(f"trip_mc: code {code:04b} at {vdd:g} V, {temp:g} C trips at {up:.4f} V up, {down:.4f} V down")
         return center(*trips[key])

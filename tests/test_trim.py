@@ -4,6 +4,7 @@ import math
 
 import pytest
 
+from measure.waveform import MeasureError
 from trim.production import trim_and_hold
 from trim.search import TrimError, best_code, nominal_gain, rejection, response_gain, search
 
@@ -197,3 +198,74 @@ def test_trim_and_hold_with_a_missing_corner_reading_fails():
 
     with pytest.raises(TrimError):
         trim_and_hold(measure, (3.3, 27.0), (3.0, -10.0), log=quiet)
+
+
+# trip bench's window for a reversed part
+
+def trip_bench():
+    import importlib.util
+    import pathlib
+
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "trip_mc.py"
+    spec = importlib.util.spec_from_file_location("trip_mc_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def windowed_part(reversed_taps):
+    """A part whose trip lies where its taps put it, readable only inside the triangle that a read asks for."""
+    bench = trip_bench()
+    output = reversed_divider(0.0) if reversed_taps else divider(0.0)
+    calls = []
+
+    def read_for(code):
+        def read(middle, window, tag):
+            calls.append((code, middle, window, tag))
+            level = output(code)
+            if not middle * (1 - window) < level < middle * (1 + window):
+                raise bench.OutsideWindow(f"trip_{tag}{code:04b}: Error: measure up find(AT) : out of interval")
+            return level + 0.035, level - 0.035
+        return read
+    return bench, read_for, calls
+
+
+def test_trip_inside_its_window_is_read_once():
+    bench, read_for, calls = windowed_part(reversed_taps=False)
+    up, down = bench.trip_anywhere(read_for(0b1110), 0b1110, log=quiet)
+    assert (up + down) / 2 == pytest.approx(divider(0.0)(0b1110))
+    assert calls == [(0b1110, pytest.approx(8.0 * nominal_gain(0b1110)), bench.WINDOW, "")]
+
+
+def test_trip_outside_its_window_is_read_again_wide():
+    # Reversed taps put code 1110 at 7.74 V, outside 8.26 V +-5 %
+    bench, read_for, calls = windowed_part(reversed_taps=True)
+    lines = []
+    up, down = bench.trip_anywhere(read_for(0b1110), 0b1110, log=lines.append)
+    assert (up + down) / 2 == pytest.approx(8.0 * nominal_gain(0b0001))
+    assert [call[2:] for call in calls] == [(bench.WINDOW, ""), (bench.WIDE_WINDOW, "wide_")]
+    assert calls[1][1] == 8.0
+    assert any("reading it again" in line for line in lines)
+
+
+def test_trip_outside_the_wide_window_fails():
+    bench = trip_bench()
+
+    def read(middle, window, tag):
+        raise bench.OutsideWindow("out of interval")
+
+    with pytest.raises(MeasureError):
+        bench.trip_anywhere(read, 0b1000, log=quiet)
+
+
+def test_other_trip_failures_are_not_retried():
+    bench = trip_bench()
+    calls = []
+
+    def read(middle, window, tag):
+        calls.append(window)
+        raise MeasureError("trip_warm_1000: ngspice exited with 1")
+
+    with pytest.raises(MeasureError):
+        bench.trip_anywhere(read, 0b1000, log=quiet)
+    assert calls == [bench.WINDOW]
