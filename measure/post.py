@@ -89,8 +89,8 @@ def regulation(table, cycles, window=STEADY_WINDOW_S):
     t = table["time"]
     half = float(np.median(table["v(vdd)"])) / 2
 
-    # Read a pump that never cycles over the record's end, so a broken loop still gives its output
-    # A record with some cycles but too few for the average is a short record, and still fails.
+    # Read a pump that never cycles over the end of the record. A record with a few cycles, too few to
+    # average, is a short record and still fails.
     if len(crossings(t, table["v(xdut.en)"], half, "rise")) < 2:
         print(f"reg: no limit cycle found, VOUT read over the last {1e6 * window:g} us of the record",
               file=sys.stderr)

@@ -6,8 +6,8 @@ CODES = 16
 STEP = 0.005
 TARGET_V = 8.0
 
-# A good part rises by one step (40 mV at 8.0 V) per code. Tap mismatch moves a step by a few percent, so a fitted
-# rise below half a step means a broken or reversed mux, not a spread part.
+# A good part rises by about one step (40 mV at 8.0 V) per code, so a fitted rise below half a step means a
+# reversed or broken mux rather than a spread part.
 LEAST_GAIN = 0.5
 
 
