@@ -23,6 +23,13 @@ HOLD_S = 2e-6
 # untrimmed error up to 5 %. A good part never needs it; a part with a reversed or broken mux does.
 WIDE_WINDOW = 0.09
 
+# Newton can still jump onto the kit resistor's false branch at 5 ns steps (TAP at -0.64 V, VOUT 0.5 V above its
+# source, at one reversed part's trip). TAP never falls below 0.5 V with the output above 7 V, so a lower TAP
+# marks the run as broken, and it is read again at 2 ns steps, which give the same trips within 0.05 mV.
+STEP_S = 5e-9
+FINE_STEP_S = 2e-9
+TAP_FLOOR_V = 0.5
+
 # The deck starts powered with PD low from its operating point. Released from power-down after a supply ramp, as
 # the macro decks are, 2 of 40 samples at ss stopped on a time step too small within 0.4 us of the release.
 DECK = """NEVA-BIAS trip point, code {code:04b}, {vdd:g} V, {temp:g} C
@@ -62,14 +69,15 @@ Xcmp tap vref ibias pd en vdd 0 neva_comp
 Vclk clk 0 dc 0
 Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 
-* Integrate with gear and keep steps at 5 ns, so the comparator's regeneration takes several steps. With 20 ns
+* Integrate with gear and keep steps at 5 ns (2 ns for a run read again), so the comparator's regeneration takes several steps. With 20 ns
 * steps Newton jumped at the trip in 2 of 40 samples at ss onto the kit resistor's negative-resistance branch (a tap
 * at 1468 V, TAP at -0.69 V); 2 ns steps give the same trips within 0.05 mV.
 .options method=gear
-.tran 5n {end} 0 5n
-.save v(vout) v(en)
+.tran {step} {end} 0 {step}
+.save v(vout) v(en) v(tap)
 .meas tran up find v(vout) when v(en)={half} fall=1
 .meas tran down find v(vout) when v(en)={half} rise=1 td={top}
+.meas tran tap_low min v(tap)
 .end
 """
 
@@ -78,37 +86,55 @@ class OutsideWindow(MeasureError):
     pass
 
 
-def trip(corner, code, vdd, temp, tag, middle, window=WINDOW):
+class FalseBranch(MeasureError):
+    pass
+
+
+def judged(found, name):
+    """Rising and falling trip of one run; a run whose TAP fell below its floor fails."""
+    if found["tap_low"] < TAP_FLOOR_V:
+        raise FalseBranch(f"{name}: TAP falls to {found['tap_low']:.3f} V, the run left the circuit's solution")
+    return found["up"], found["down"]
+
+
+def trip(corner, code, vdd, temp, tag, middle, window=WINDOW, step=STEP_S):
     """Rising and falling trip of the output, in volts, at one code, supply and temperature."""
     ramp = RAMP_S * window / WINDOW
     bits = {f"bit{n}": vdd * ((code >> n) & 1) for n in range(4)}
     deck = DECK.format(
         code=code, vdd=vdd, temp=temp, header=corner.header_at(vdd, temp), netlist=corner.netlist,
         vref=corner.vref, low=middle * (1 - window), high=middle * (1 + window), hold=HOLD_S, top=HOLD_S + ramp,
-        end=HOLD_S + 2 * ramp, half=vdd / 2, **bits)
+        end=HOLD_S + 2 * ramp, half=vdd / 2, step=f"{1e9 * step:g}n", **bits)
+    name = f"trip_{tag}_{code:04b}"
     try:
-        output = run(deck, f"trip_{tag}_{code:04b}", corner.folder, log=lambda line: None)
+        output = run(deck, name, corner.folder, log=lambda line: None)
     except MeasureError as error:
         # A find that never meets its level means that EN never switched inside the triangle
         if "out of interval" in str(error):
             raise OutsideWindow(str(error)) from error
         raise
-    found = figures(output, ["up", "down"])
-    return found["up"], found["down"]
+    return judged(figures(output, ["up", "down", "tap_low"]), name)
 
 
 def trip_anywhere(read, code, log=print):
     """Trip of one code in its own window, or in the wide window when it lies outside.
 
-    read(middle, window, tag) returns the rising and falling trip. Any other failure, or a trip outside the wide
-    window too, fails.
+    read(middle, window, step, tag) returns the rising and falling trip. A run that left the circuit's solution is
+    read once more at fine steps. Any other failure, or a trip outside the wide window too, fails.
     """
+    def settled(middle, window, prefix):
+        try:
+            return read(middle, window, STEP_S, prefix)
+        except FalseBranch as error:
+            log(f"{error}; reading it again at {1e9 * FINE_STEP_S:g} ns steps")
+        return read(middle, window, FINE_STEP_S, prefix + "fine_")
+
     try:
-        return read(TARGET_V * nominal_gain(code), WINDOW, "")
+        return settled(TARGET_V * nominal_gain(code), WINDOW, "")
     except OutsideWindow:
         log(f"code {code:04b} does not trip within {100 * WINDOW:g} % of {TARGET_V * nominal_gain(code):.3f} V, "
             f"reading it again within {100 * WIDE_WINDOW:g} % of {TARGET_V:g} V")
-    return read(TARGET_V, WIDE_WINDOW, "wide_")
+    return settled(TARGET_V, WIDE_WINDOW, "wide_")
 
 
 def main():
@@ -121,8 +147,8 @@ def main():
         if key not in trips:
             tag = "warm" if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else "corner"
             trips[key] = trip_anywhere(
-                lambda middle, window, prefix: trip(corner, code, vdd, temp, prefix + tag, middle, window), code,
-                log=lambda line: print(f"trip_mc: {line}"))
+                lambda middle, window, step, prefix: trip(corner, code, vdd, temp, prefix + tag, middle, window, step),
+                code, log=lambda line: print(f"trip_mc: {line}"))
             up, down = trips[key]
             print(f"trip_mc: code {code:04b} at {vdd:g} V, {temp:g} C trips at {up:.4f} V up, {down:.4f} V down")
         return center(*trips[key])

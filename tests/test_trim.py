@@ -220,7 +220,7 @@ def windowed_part(reversed_taps):
     calls = []
 
     def read_for(code):
-        def read(middle, window, tag):
+        def read(middle, window, step, tag):
             calls.append((code, middle, window, tag))
             level = output(code)
             if not middle * (1 - window) < level < middle * (1 + window):
@@ -251,7 +251,7 @@ def test_trip_outside_its_window_is_read_again_wide():
 def test_trip_outside_the_wide_window_fails():
     bench = trip_bench()
 
-    def read(middle, window, tag):
+    def read(middle, window, step, tag):
         raise bench.OutsideWindow("out of interval")
 
     with pytest.raises(MeasureError):
@@ -262,10 +262,60 @@ def test_other_trip_failures_are_not_retried():
     bench = trip_bench()
     calls = []
 
-    def read(middle, window, tag):
+    def read(middle, window, step, tag):
         calls.append(window)
         raise MeasureError("trip_warm_1000: ngspice exited with 1")
 
     with pytest.raises(MeasureError):
         bench.trip_anywhere(read, 0b1000, log=quiet)
     assert calls == [bench.WINDOW]
+
+
+def test_run_off_the_solution_is_judged_broken():
+    bench = trip_bench()
+    assert bench.judged({"up": 7.706, "down": 7.616, "tap_low": 1.13}, "trip") == (7.706, 7.616)
+    with pytest.raises(bench.FalseBranch):
+        bench.judged({"up": 7.706, "down": 8.233, "tap_low": -0.64}, "trip")
+    with pytest.raises(KeyError):
+        bench.judged({"up": 7.706, "down": 7.616}, "trip")
+
+
+def test_run_off_the_solution_is_read_again_at_fine_steps():
+    bench = trip_bench()
+    steps = []
+
+    def read(middle, window, step, tag):
+        steps.append((step, tag))
+        if step == bench.STEP_S:
+            raise bench.FalseBranch("TAP falls to -0.640 V")
+        return 8.035, 7.965
+
+    assert bench.trip_anywhere(read, 0b1000, log=quiet) == (8.035, 7.965)
+    assert steps == [(bench.STEP_S, ""), (bench.FINE_STEP_S, "fine_")]
+
+
+def test_run_off_the_solution_at_fine_steps_too_fails():
+    bench = trip_bench()
+
+    def read(middle, window, step, tag):
+        raise bench.FalseBranch("TAP falls to -0.640 V")
+
+    with pytest.raises(MeasureError):
+        bench.trip_anywhere(read, 0b1000, log=quiet)
+
+
+def test_wide_window_run_off_the_solution_is_read_again_wide_and_fine():
+    bench = trip_bench()
+    calls = []
+
+    def read(middle, window, step, tag):
+        calls.append((window, step, tag))
+        if window == bench.WINDOW:
+            raise bench.OutsideWindow("out of interval")
+        if step == bench.STEP_S:
+            raise bench.FalseBranch("TAP falls to -0.640 V")
+        return 7.706, 7.616
+
+    assert bench.trip_anywhere(read, 0b1110, log=quiet) == (7.706, 7.616)
+    assert calls == [(bench.WINDOW, bench.STEP_S, ""), (bench.WIDE_WINDOW, bench.STEP_S, "wide_"),
+                     (bench.WIDE_WINDOW, bench.FINE_STEP_S, "wide_fine_")]
