@@ -97,8 +97,12 @@ def judged(found, name):
     return found["up"], found["down"]
 
 
-def trip(corner, code, vdd, temp, tag, middle, window=WINDOW, step=STEP_S):
-    """Rising and falling trip of the output, in volts, at one code, supply and temperature."""
+def trip(corner, code, vdd, temp, tag, middle=None, window=WINDOW, step=STEP_S):
+    """Rising and falling trip of the output, in volts, at one code, supply and temperature.
+
+    The triangle is centred on middle, by default the code's nominal trip.
+    """
+    middle = TARGET_V * nominal_gain(code) if middle is None else middle
     ramp = RAMP_S * window / WINDOW
     bits = {f"bit{n}": vdd * ((code >> n) & 1) for n in range(4)}
     deck = DECK.format(
