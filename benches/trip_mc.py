@@ -19,6 +19,17 @@ WINDOW = 0.05
 RAMP_S = 16e-6
 HOLD_S = 2e-6
 
+# A trip outside its code's window is read again over 8.0 V +-9 % at the same slope, which holds any code with an
+# untrimmed error up to 5 %. A good part never needs it; a part with a reversed or broken mux does.
+WIDE_WINDOW = 0.09
+
+# Newton can still jump onto the kit resistor's false branch at 5 ns steps (TAP at -0.64 V, VOUT 0.5 V above its
+# source, at one reversed part's trip). TAP never falls below 0.5 V with the output above 7 V, so a lower TAP
+# marks the run as broken, and it is read again at 2 ns steps, which give the same trips within 0.05 mV.
+STEP_S = 5e-9
+FINE_STEP_S = 2e-9
+TAP_FLOOR_V = 0.5
+
 # The deck starts powered with PD low from its operating point. Released from power-down after a supply ramp, as
 # the macro decks are, 2 of 40 samples at ss stopped on a time step too small within 0.4 us of the release.
 DECK = """NEVA-BIAS trip point, code {code:04b}, {vdd:g} V, {temp:g} C
@@ -58,29 +69,76 @@ Xcmp tap vref ibias pd en vdd 0 neva_comp
 Vclk clk 0 dc 0
 Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 
-* Integrate with gear and keep steps at 5 ns, so the comparator's regeneration takes several steps. With 20 ns
+* Integrate with gear and keep steps at 5 ns (2 ns for a run read again), so the comparator's regeneration takes several steps. With 20 ns
 * steps Newton jumped at the trip in 2 of 40 samples at ss onto the kit resistor's negative-resistance branch (a tap
 * at 1468 V, TAP at -0.69 V); 2 ns steps give the same trips within 0.05 mV.
 .options method=gear
-.tran 5n {end} 0 5n
-.save v(vout) v(en)
+.tran {step} {end} 0 {step}
+.save v(vout) v(en) v(tap)
 .meas tran up find v(vout) when v(en)={half} fall=1
 .meas tran down find v(vout) when v(en)={half} rise=1 td={top}
+.meas tran tap_low min v(tap)
 .end
 """
 
 
-def trip(corner, code, vdd, temp, tag):
-    """Rising and falling trip of the output, in volts, at one code, supply and temperature."""
-    middle = TARGET_V * nominal_gain(code)
+class OutsideWindow(MeasureError):
+    pass
+
+
+class FalseBranch(MeasureError):
+    pass
+
+
+def judged(found, name):
+    """Rising and falling trip of one run; a run whose TAP fell below its floor fails."""
+    if found["tap_low"] < TAP_FLOOR_V:
+        raise FalseBranch(f"{name}: TAP falls to {found['tap_low']:.3f} V, the run left the circuit's solution")
+    return found["up"], found["down"]
+
+
+def trip(corner, code, vdd, temp, tag, middle=None, window=WINDOW, step=STEP_S):
+    """Rising and falling trip of the output, in volts, at one code, supply and temperature.
+
+    The triangle is centred on middle, by default the code's nominal trip.
+    """
+    middle = TARGET_V * nominal_gain(code) if middle is None else middle
+    ramp = RAMP_S * window / WINDOW
     bits = {f"bit{n}": vdd * ((code >> n) & 1) for n in range(4)}
     deck = DECK.format(
         code=code, vdd=vdd, temp=temp, header=corner.header_at(vdd, temp), netlist=corner.netlist,
-        vref=corner.vref, low=middle * (1 - WINDOW), high=middle * (1 + WINDOW), hold=HOLD_S, top=HOLD_S + RAMP_S,
-        end=HOLD_S + 2 * RAMP_S, half=vdd / 2, **bits)
-    output = run(deck, f"trip_{tag}_{code:04b}", corner.folder, log=lambda line: None)
-    found = figures(output, ["up", "down"])
-    return found["up"], found["down"]
+        vref=corner.vref, low=middle * (1 - window), high=middle * (1 + window), hold=HOLD_S, top=HOLD_S + ramp,
+        end=HOLD_S + 2 * ramp, half=vdd / 2, step=f"{1e9 * step:g}n", **bits)
+    name = f"trip_{tag}_{code:04b}"
+    try:
+        output = run(deck, name, corner.folder, log=lambda line: None)
+    except MeasureError as error:
+        # A find that never meets its level means that EN never switched inside the triangle
+        if "out of interval" in str(error):
+            raise OutsideWindow(str(error)) from error
+        raise
+    return judged(figures(output, ["up", "down", "tap_low"]), name)
+
+
+def trip_anywhere(read, code, log=print):
+    """Trip of one code in its own window, or in the wide window when it lies outside.
+
+    read(middle, window, step, tag) returns the rising and falling trip. A run that left the circuit's solution is
+    read once more at fine steps. Any other failure, or a trip outside the wide window too, fails.
+    """
+    def settled(middle, window, prefix):
+        try:
+            return read(middle, window, STEP_S, prefix)
+        except FalseBranch as error:
+            log(f"{error}; reading it again at {1e9 * FINE_STEP_S:g} ns steps")
+        return read(middle, window, FINE_STEP_S, prefix + "fine_")
+
+    try:
+        return settled(TARGET_V * nominal_gain(code), WINDOW, "")
+    except OutsideWindow:
+        log(f"code {code:04b} does not trip within {100 * WINDOW:g} % of {TARGET_V * nominal_gain(code):.3f} V, "
+            f"reading it again within {100 * WIDE_WINDOW:g} % of {TARGET_V:g} V")
+    return settled(TARGET_V, WIDE_WINDOW, "wide_")
 
 
 def main():
@@ -92,7 +150,9 @@ def main():
         key = (code, vdd, temp)
         if key not in trips:
             tag = "warm" if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else "corner"
-            trips[key] = trip(corner, code, vdd, temp, tag)
+            trips[key] = trip_anywhere(
+                lambda middle, window, step, prefix: trip(corner, code, vdd, temp, prefix + tag, middle, window, step),
+                code, log=lambda line: print(f"trip_mc: {line}"))
             up, down = trips[key]
             print(f"trip_mc: code {code:04b} at {vdd:g} V, {temp:g} C trips at {up:.4f} V up, {down:.4f} V down")
         return center(*trips[key])
@@ -101,13 +161,15 @@ def main():
     untrimmed = untrimmed_error_pct(measure(0b0111, TRIM_VDD, TRIM_TEMP), measure(0b1000, TRIM_VDD, TRIM_TEMP))
 
     # Trim at 3.3 V and 27 C, then hold the code at the corner
-    code, _, held = trim_and_hold(measure, (TRIM_VDD, TRIM_TEMP), (corner.vdd, corner.temp),
-                                  log=lambda line: print(f"trip_mc: {line}"))
+    # A part that trim rejects still reports the trip of the code it kept, so its error is judged like any other.
+    code, _, held, rejected = trim_and_hold(measure, (TRIM_VDD, TRIM_TEMP), (corner.vdd, corner.temp),
+                                            log=lambda line: print(f"trip_mc: {line}"))
     up, down = trips[(code, corner.vdd, corner.temp)]
 
     print(f"err_untrimmed_pct = {untrimmed:.6g}")
     print(f"err_trimmed_cold_pct = {error_pct(held):.6g}")
     print(f"code = {code}")
+    print(f"trim_rejected = {int(rejected is not None)}")
     print(f"hyst_pct = {hysteresis_pct(up, down):.6g}")
     return 0
 
