@@ -13,14 +13,15 @@ from trim.search import TARGET_V, TrimError, nominal_gain  # noqa: E402
 
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
-# The window covers the trim span and the comparator's hysteresis; 50 mV/us keeps the comparator's delay below
-# 0.03 % of the output.
-WINDOW = 0.05
-RAMP_S = 16e-6
+# The window around the code's nominal trip holds the untrimmed error and the hysteresis of a good part; 50 mV/us
+# keeps the comparator's delay below 0.03 % of the output.
+WINDOW = 0.025
+SLOPE_V_S = 0.05e6
 HOLD_S = 2e-6
 
-# A trip outside its code's window is read again over 8.0 V +-9 % at the same slope, which holds any code with an
-# untrimmed error up to 5 %. A good part never needs it; a part with a reversed or broken mux does.
+# A trip outside its code's window is read again at the same slope out to 8.0 V +-9 % on the side where the first
+# run left it, which holds any code with an untrimmed error up to 5 %. A good part never needs it; a part with a
+# reversed or broken mux does.
 WIDE_WINDOW = 0.09
 
 # Newton can still jump onto the kit resistor's false branch at 5 ns steps (TAP at -0.64 V, VOUT 0.5 V above its
@@ -78,12 +79,17 @@ Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 .meas tran up find v(vout) when v(en)={half} fall=1
 .meas tran down find v(vout) when v(en)={half} rise=1 td={top}
 .meas tran tap_low min v(tap)
+.meas tran en_start find v(en) at={hold}
 .end
 """
 
 
 class OutsideWindow(MeasureError):
-    pass
+    """No trip inside the triangle; above tells on which side it lies, None where the run did not say."""
+
+    def __init__(self, message, above=None):
+        super().__init__(message)
+        self.above = above
 
 
 class FalseBranch(MeasureError):
@@ -97,17 +103,44 @@ def judged(found, name):
     return found["up"], found["down"]
 
 
-def trip(corner, code, vdd, temp, tag, middle=None, window=WINDOW, step=STEP_S):
+def own_window(code):
+    middle = TARGET_V * nominal_gain(code)
+    return middle * (1 - WINDOW), middle * (1 + WINDOW)
+
+
+def readable(log_text, name):
+    try:
+        return figures(log_text, [name])[name]
+    except MeasureError:
+        return None
+
+
+def side_of(log_text, vdd):
+    """Whether a trip missed by the triangle lies above it, or None where the run does not say.
+
+    It lies above only when EN never fell and was high at the triangle's foot. A rising trip found with no falling
+    one, or EN low from the foot, puts the falling trip below the triangle.
+    """
+    if readable(log_text, "up") is not None:
+        return False
+    level = readable(log_text, "en_start")
+    if level is None:
+        return None
+    return level > vdd / 2
+
+
+def trip(corner, code, vdd, temp, tag, low=None, high=None, step=STEP_S):
     """Rising and falling trip of the output, in volts, at one code, supply and temperature.
 
-    The triangle is centred on middle, by default the code's nominal trip.
+    The triangle runs from low to high and back, by default the code's own window.
     """
-    middle = TARGET_V * nominal_gain(code) if middle is None else middle
-    ramp = RAMP_S * window / WINDOW
+    if low is None or high is None:
+        low, high = own_window(code)
+    ramp = (high - low) / SLOPE_V_S
     bits = {f"bit{n}": vdd * ((code >> n) & 1) for n in range(4)}
     deck = DECK.format(
         code=code, vdd=vdd, temp=temp, header=corner.header_at(vdd, temp), netlist=corner.netlist,
-        vref=corner.vref, low=middle * (1 - window), high=middle * (1 + window), hold=HOLD_S, top=HOLD_S + ramp,
+        vref=corner.vref, low=low, high=high, hold=HOLD_S, top=HOLD_S + ramp,
         end=HOLD_S + 2 * ramp, half=vdd / 2, step=f"{1e9 * step:g}n", **bits)
     name = f"trip_{tag}_{code:04b}"
     try:
@@ -115,7 +148,8 @@ def trip(corner, code, vdd, temp, tag, middle=None, window=WINDOW, step=STEP_S):
     except MeasureError as error:
         # A find that never meets its level means that EN never switched inside the triangle
         if "out of interval" in str(error):
-            raise OutsideWindow(str(error)) from error
+            with open(os.path.join(corner.folder, f"{name}.log")) as handle:
+                raise OutsideWindow(str(error), side_of(handle.read(), vdd)) from error
         raise
     return judged(figures(output, ["up", "down", "tap_low"]), name)
 
@@ -123,22 +157,29 @@ def trip(corner, code, vdd, temp, tag, middle=None, window=WINDOW, step=STEP_S):
 def trip_anywhere(read, code, log=print):
     """Trip of one code in its own window, or in the wide window when it lies outside.
 
-    read(middle, window, step, tag) returns the rising and falling trip. A run that left the circuit's solution is
+    read(low, high, step, tag) returns the rising and falling trip. A run that left the circuit's solution is
     read once more at fine steps. Any other failure, or a trip outside the wide window too, fails.
     """
-    def settled(middle, window, prefix):
+    def settled(low, high, prefix):
         try:
-            return read(middle, window, STEP_S, prefix)
+            return read(low, high, STEP_S, prefix)
         except FalseBranch as error:
             log(f"{error}; reading it again at {1e9 * FINE_STEP_S:g} ns steps")
-        return read(middle, window, FINE_STEP_S, prefix + "fine_")
+        return read(low, high, FINE_STEP_S, prefix + "fine_")
 
+    middle = TARGET_V * nominal_gain(code)
     try:
-        return settled(TARGET_V * nominal_gain(code), WINDOW, "")
-    except OutsideWindow:
-        log(f"code {code:04b} does not trip within {100 * WINDOW:g} % of {TARGET_V * nominal_gain(code):.3f} V, "
-            f"reading it again within {100 * WIDE_WINDOW:g} % of {TARGET_V:g} V")
-    return settled(TARGET_V, WIDE_WINDOW, "wide_")
+        return settled(*own_window(code), "")
+    except OutsideWindow as miss:
+        side = miss.above
+    low, high = TARGET_V * (1 - WIDE_WINDOW), TARGET_V * (1 + WIDE_WINDOW)
+    if side is True:
+        low = middle
+    elif side is False:
+        high = own_window(code)[1]
+    log(f"code {code:04b} does not trip within {100 * WINDOW:g} % of {middle:.3f} V, "
+        f"reading it again from {low:.3f} to {high:.3f} V")
+    return settled(low, high, "wide_")
 
 
 def main():
@@ -151,7 +192,7 @@ def main():
         if key not in trips:
             tag = "warm" if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else "corner"
             trips[key] = trip_anywhere(
-                lambda middle, window, step, prefix: trip(corner, code, vdd, temp, prefix + tag, middle, window, step),
+                lambda low, high, step, prefix: trip(corner, code, vdd, temp, prefix + tag, low, high, step),
                 code, log=lambda line: print(f"trip_mc: {line}"))
             up, down = trips[key]
             print(f"trip_mc: code {code:04b} at {vdd:g} V, {temp:g} C trips at {up:.4f} V up, {down:.4f} V down")

@@ -220,11 +220,12 @@ def windowed_part(reversed_taps):
     calls = []
 
     def read_for(code):
-        def read(middle, window, step, tag):
-            calls.append((code, middle, window, tag))
+        def read(low, high, step, tag):
+            calls.append((code, low, high, tag))
             level = output(code)
-            if not middle * (1 - window) < level < middle * (1 + window):
-                raise bench.OutsideWindow(f"trip_{tag}{code:04b}: Error: measure up find(AT) : out of interval")
+            if not low < level < high:
+                raise bench.OutsideWindow(f"trip_{tag}{code:04b}: Error: measure up find(AT) : out of interval",
+                                          above=level > high)
             return level + 0.035, level - 0.035
         return read
     return bench, read_for, calls
@@ -234,25 +235,63 @@ def test_trip_inside_its_window_is_read_once():
     bench, read_for, calls = windowed_part(reversed_taps=False)
     up, down = bench.trip_anywhere(read_for(0b1110), 0b1110, log=quiet)
     assert (up + down) / 2 == pytest.approx(divider(0.0)(0b1110))
-    assert calls == [(0b1110, pytest.approx(8.0 * nominal_gain(0b1110)), bench.WINDOW, "")]
+    middle = 8.0 * nominal_gain(0b1110)
+    assert calls == [(0b1110, pytest.approx(middle * (1 - bench.WINDOW)), pytest.approx(middle * (1 + bench.WINDOW)),
+                      "")]
 
 
-def test_trip_outside_its_window_is_read_again_wide():
-    # Reversed taps put code 1110 at 7.74 V, outside 8.26 V +-5 %
+def test_trip_below_its_window_is_read_again_below():
+    # Reversed taps put code 1110 at 7.74 V, below 8.26 V -2.5 %
     bench, read_for, calls = windowed_part(reversed_taps=True)
     lines = []
     up, down = bench.trip_anywhere(read_for(0b1110), 0b1110, log=lines.append)
     assert (up + down) / 2 == pytest.approx(8.0 * nominal_gain(0b0001))
-    assert [call[2:] for call in calls] == [(bench.WINDOW, ""), (bench.WIDE_WINDOW, "wide_")]
-    assert calls[1][1] == 8.0
+    assert [call[3] for call in calls] == ["", "wide_"]
+    high = 8.0 * nominal_gain(0b1110) * (1 + bench.WINDOW)
+    assert calls[1][1:3] == (pytest.approx(8.0 * (1 - bench.WIDE_WINDOW)), pytest.approx(high))
     assert any("reading it again" in line for line in lines)
+
+
+def test_trip_above_its_window_is_read_again_above():
+    # Reversed taps put code 0001 at 8.26 V, above 7.74 V +2.5 %
+    bench, read_for, calls = windowed_part(reversed_taps=True)
+    up, down = bench.trip_anywhere(read_for(0b0001), 0b0001, log=quiet)
+    assert (up + down) / 2 == pytest.approx(8.0 * nominal_gain(0b1110))
+    assert calls[1][1:3] == (pytest.approx(8.0 * nominal_gain(0b0001)), pytest.approx(8.0 * (1 + bench.WIDE_WINDOW)))
+
+
+def test_trip_on_an_unknown_side_is_read_again_over_the_whole_wide_window():
+    bench = trip_bench()
+    calls = []
+
+    def read(low, high, step, tag):
+        calls.append((low, high))
+        if tag == "":
+            raise bench.OutsideWindow("out of interval")
+        return 7.735, 7.665
+
+    assert bench.trip_anywhere(read, 0b1000, log=quiet) == (7.735, 7.665)
+    assert calls[1] == (pytest.approx(8.0 * 0.91), pytest.approx(8.0 * 1.09))
+
+
+def test_side_of_a_missed_trip_comes_from_en_at_the_foot():
+    bench = trip_bench()
+    assert bench.side_of("en_start = 3.29\n", 3.3) is True
+    assert bench.side_of("en_start = 0.01\n", 3.3) is False
+    assert bench.side_of("en_start = nan\n", 3.3) is None
+    assert bench.side_of("no such line\n", 3.3) is None
+
+
+def test_a_rising_trip_found_puts_the_missed_falling_trip_below():
+    bench = trip_bench()
+    assert bench.side_of("up = 7.8124\nen_start = 3.29\n", 3.3) is False
 
 
 def test_trip_outside_the_wide_window_fails():
     bench = trip_bench()
 
-    def read(middle, window, step, tag):
-        raise bench.OutsideWindow("out of interval")
+    def read(low, high, step, tag):
+        raise bench.OutsideWindow("out of interval", above=True)
 
     with pytest.raises(MeasureError):
         bench.trip_anywhere(read, 0b1000, log=quiet)
@@ -262,13 +301,13 @@ def test_other_trip_failures_are_not_retried():
     bench = trip_bench()
     calls = []
 
-    def read(middle, window, step, tag):
-        calls.append(window)
+    def read(low, high, step, tag):
+        calls.append(tag)
         raise MeasureError("trip_warm_1000: ngspice exited with 1")
 
     with pytest.raises(MeasureError):
         bench.trip_anywhere(read, 0b1000, log=quiet)
-    assert calls == [bench.WINDOW]
+    assert calls == [""]
 
 
 def test_run_off_the_solution_is_judged_broken():
@@ -284,7 +323,7 @@ def test_run_off_the_solution_is_read_again_at_fine_steps():
     bench = trip_bench()
     steps = []
 
-    def read(middle, window, step, tag):
+    def read(low, high, step, tag):
         steps.append((step, tag))
         if step == bench.STEP_S:
             raise bench.FalseBranch("TAP falls to -0.640 V")
@@ -297,7 +336,7 @@ def test_run_off_the_solution_is_read_again_at_fine_steps():
 def test_run_off_the_solution_at_fine_steps_too_fails():
     bench = trip_bench()
 
-    def read(middle, window, step, tag):
+    def read(low, high, step, tag):
         raise bench.FalseBranch("TAP falls to -0.640 V")
 
     with pytest.raises(MeasureError):
@@ -308,14 +347,13 @@ def test_wide_window_run_off_the_solution_is_read_again_wide_and_fine():
     bench = trip_bench()
     calls = []
 
-    def read(middle, window, step, tag):
-        calls.append((window, step, tag))
-        if window == bench.WINDOW:
-            raise bench.OutsideWindow("out of interval")
+    def read(low, high, step, tag):
+        calls.append((step, tag))
+        if tag == "":
+            raise bench.OutsideWindow("out of interval", above=False)
         if step == bench.STEP_S:
             raise bench.FalseBranch("TAP falls to -0.640 V")
         return 7.706, 7.616
 
     assert bench.trip_anywhere(read, 0b1110, log=quiet) == (7.706, 7.616)
-    assert calls == [(bench.WINDOW, bench.STEP_S, ""), (bench.WIDE_WINDOW, bench.STEP_S, "wide_"),
-                     (bench.WIDE_WINDOW, bench.FINE_STEP_S, "wide_fine_")]
+    assert calls == [(bench.STEP_S, ""), (bench.STEP_S, "wide_"), (bench.FINE_STEP_S, "wide_fine_")]
