@@ -25,8 +25,8 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - blocks gate_oxide
      - Slew-limited rail rises. The simulations showed that the reverse voltage is set by the stage's mean step in
        regulation, not by the edge (design notes), so no rail clamp was added.
-     - CI: ``stress`` at every corner (50 ps steps at ff), row gate_oxide. The ff crossing with CLK at 1 MHz has
-       not been run.
+     - CI: ``stress`` at every corner (50 ps steps at ff), row gate_oxide. The ff crossing with CLK at 1 MHz
+       (block benches record, 586d2d2): worst gate 4.25 V.
    * - R2
      - The 8 MOhm string's own capacitance makes the tap lag VOUT by 0.1 to 1.5 us, so the limit cycle grows to
        several percent and its mean moves.
@@ -39,7 +39,7 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - blocks power_down_current
      - PD opens the IBIAS path and parks the bias gates. The supply current is the VDD and IBIAS pin currents.
      - CI: ``pd`` at ff (row power_down_current), printing the VDD and IBIAS currents and VOUT apart, from a
-       settled output.
+       settled output. The crossing at ff, 3.0 V and 70 C (block benches record, 586d2d2) reads 0.238 uA.
    * - R4
      - A series-pair midpoint is joined only to plates, so a midpoint held at 0 V puts 5.2 to 5.4 V on one MIM.
      - blocks flyer_voltage
@@ -49,8 +49,9 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - The faults first planned were not caught, and a pump that never reached 7.2 V voided the run.
      - blocks the faults check
      - Four new faults. A threshold never reached reports the run's stop time.
-     - ``tests/test_post.py``. The layout fault runs in CI (``signoff/neva_core.toml``); the three circuit faults
-       are not built and stand in ``signoff/pending``.
+     - ``tests/test_post.py``. The layout fault runs in ``signoff/neva_core.toml`` and the three circuit faults
+       in ``signoff/neva_bias.toml``, each failing its row by its figure. A pump that never forms a limit cycle
+       gives the mean and peak-to-peak of VOUT over the record's last 10 us.
    * - R6
      - Keeping the nearer of the last two search codes can leave 0.5 % when a better code was measured.
      - erodes trimmed_output
@@ -162,11 +163,16 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - CI: ``stress`` (rows well_forward_bias and well_forward_charge).
    * - E2
      - The planned fault "trim mux taps reversed" cannot fail trimmed_output, because the best-of-all rule keeps
-       code 1000.
+       code 1000, one step low.
      - blocks the faults check
-     - Aim the fault at trimmed_trip_error_cold, and let production trim reject a part whose output moves against
-       the code.
-     - Not built; the fault and the rejection stand in ``signoff/pending``.
+     - The fault is aimed at trimmed_trip_error_cold. Production trim fits the rise of the output per code over all
+       its readings and rejects a part that rises less than half a step per code, with the reason. A rejected part
+       is still held at the code that it kept, so ``trip_mc`` prints its trimmed error and trim_rejected = 1. A
+       trip outside its code's window is read again out to 8.0 V +-9 % on its side, and a run whose TAP falls below
+       0.5 V is read again at 2 ns steps.
+     - CI: the fault trim_taps_reversed (``trip_mc``, 40 samples at ss). ``tests/test_trim.py`` (reversed
+       responses rejected with their reason, normal ones accepted from -3.75 to +3.75 %, readings in both orders,
+       missing readings, the trip bench's second readings).
    * - E3
      - With only the two leaves listed, the core's rails and straps were in no LVS run or extraction.
      - false coverage

@@ -200,6 +200,64 @@ DC sources of its own and starts powered with PD low. The pins of the shared sou
 route, because a pin driven through its source resistance with no capacitance stopped 50 ps steps at ff on the same
 kind of error.
 
+## Pump model
+
+The model (`model/neva_pump.sv`) steps the stage nodes once every half period with alpha_T·C_fly on each node, and
+the 20 pF load with the divider's 1.3 pF on the output. V_T is the end-of-phase drop at the stage current of that
+same period, from four metered copies of the one-stage transfer (about 0.3 to 60 uA). A first cut with a straight
+line through two nominal currents read 7.8 % fast at ss, because the 2 uA copy had not settled and carried only
+0.3 uA at the read. The drivers' and clock generator's energy a cycle comes from a held core, less the top-plate
+part that the model counts itself. On the model bench against the extracted start-up the model reads +1.2, +0.4
+and +2.1 % slow at tt, ss and ff (bdabf11, e564695, 68845ae), and its efficiency 0.05 to 0.85 points below the
+transistors'. The fitted C_PMP (1.03, 2.11 and 0.28 pF) is printed only, because V_T changes with the current over
+the fit window. A sweep run without the kit's ngspice compatibility mode gave wrong comparator trips and no error,
+so the sweep writes the sign-off's `.spiceinit` into each of its folders.
+
+The block bench `stage_transfer` has the same fault as that first cut: its 2 uA copy carries 0.3 to 1.4 uA when
+vt_v is read, so the V_T at 2 uA in the sizing table is read at a lower current (listed in `signoff/pending`).
+
+## The reg post gave no figure for a pump that never cycles
+
+With the clock gate taking EN inverted, EN rose once after release and stayed high, and the reg post stopped at
+"0 whole limit cycles". When EN has fewer than two rising edges, the post now prints the mean and peak-to-peak of
+VOUT over the last 10 us and says on stderr that no limit cycle was found. A record with a few cycles still fails.
+
+## The trip bench lost a reversed part's trips
+
+Each code's triangle is centred on its nominal trip. With the mux taps reversed, most codes trip outside it, so the
+measure failed in each of the first 10 samples. A trip outside its window is now read again at the same slope out to
+8.0 V +-9 % on the side where the first run left it. A good part never needs the second reading. Sample 7 at ss
+then read code 1110 falling at 8.233 V, above its rising trip of 7.706 V: TAP had fallen to -0.64 V at EN's rising
+edge, on the resistor's false branch at 5 ns steps. The deck records the lowest TAP, and a run whose TAP falls below
+0.5 V is read again at 2 ns steps (7.706 V up, 7.616 V down). To rerun a trip deck by hand, point
+SPICE_USERINIT_DIR at the sign-off's `.spiceinit`, because without it the same deck and seed give other trips.
+
+## The faults check timed out
+
+The faults check reruns its rows in copies of the project, each on one core. With the trip bench's triangle at
++-5 % of the code's trip and the second reading over the whole +-9 %, the reversed part took about 1.6 minutes a
+sample, and the check hit its 60-minute limit. The triangle now spans +-2.5 % at the same 50 mV/us, and the second
+reading covers only the side where the trip lies, which halves a good sample (32 s against 60 s for sample 3 at ss).
+The narrower triangle reads the falling trip of that sample 10 mV higher and the rising one 2.5 mV higher: the
+tap's ratio to VOUT creeps up by 0.3 % over one run, faster after the triangle's top, because the tap lags the
+output on the capacitive divider and settles with the string. The regulation ripple is nearer the narrow triangle
+(about +-0.1 V at 0.08 to 0.1 V/us). The configuration's patience is 6 so that the trip fault's 40 samples fit.
+
+## Ten times the comparator bias makes EN follow the pump's edges
+
+With XNPBIAS ten times wide, the macro regulates at 8.074 V at tt but draws 118.9 uA, and the faster comparator
+follows the step that each phase edge puts on TAP. EN drops for about 15 ns inside bursts (49 runts), and the
+start-up efficiency falls to 8.74 %.
+
+## The drivers' own switched capacitance was read with the ladder's input
+
+`clk_driver` read 0.54 to 0.88 pF of the drivers' own switched capacitance against the 0.3 pF budget. The ladder's
+input (node 1's diode) drew its 3 pC a cycle from the driver's source, and the ladder's charge was taken as the
+positive rail current over the whole cycle, which also counts what the ladder draws through the held rail's nfet
+from VSS (40 uA into PH1 while it is still low, in the rails' record). The ladder's input now has its own source and
+the rail current is counted only while the rail pfet's gate is low. The bench reads 194, 169 and 222 fF at tt, ss
+and ff (e0cd4b3), the bench's 30 fF of rail wire included.
+
 ## Inner nodes in the final runs
 
 These were read from the records of the runs named, on the extracted core unless said otherwise.
@@ -220,3 +278,9 @@ These were read from the records of the runs named, on the extracted core unless
 - Trip runs (`trip_mc`, schematic): at the false solution met with 20 ns steps, every tap from T04 down went negative
   and T10 read 1468 V while VOUT sagged 40 mV below its source. With 5 ns steps the same sample trips at 8.0199 V up
   and 7.9787 V down, as with 2 ns steps.
+- Trip bench (`trip_mc` deck of sample 3 at ss, code 1000, at e4ad888, with VOUT, EN, TAP and the comparator's
+  first stage written out): EN crosses half supply exactly twice, at 8.0722 V rising and 8.0329 V falling, and the
+  first stage swings 0.88 to 1.58 V. TAP's ratio to VOUT runs from 0.14900 at the foot to 0.14945 at the end.
+- Phase rails (`clk_driver` at tt, e0cd4b3, rails written out): PH1 falls in well under 10 ns and rises in about
+  10 ns, undershoots to -0.165 V, and PH2 reaches 3.33 V. The ladder's input draws up to 0.21 mA on the PH1 fall.
+- Stress with CLK at 1 MHz (586d2d2): only the peaks were printed, and no waveform was saved.
