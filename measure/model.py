@@ -171,6 +171,11 @@ def top_plate_energy(stages, c_fly, alpha_t, vdd):
 
 # Divider and comparator
 
+# A small negative delay is a lead: the tap of a slightly overcompensated divider runs ahead of VOUT on a fast
+# ramp, which a fast comparator (ten times its bias) no longer hides. The model takes it as a delay like any other.
+# A lead past this bound means a broken record.
+LEAD_LIMIT_S = 50e-9
+
 def trip_and_delay(slow, fast):
     """Trip level and delay from the output at the EN edge on two ramps, each (slope V/s, level V).
 
@@ -181,8 +186,8 @@ def trip_and_delay(slow, fast):
         raise MeasureError(f"ramp slopes {s1:g} and {s2:g} V/s cannot separate trip and delay")
     delay = (v2 - v1) / (s2 - s1)
     trip = v1 - s1 * delay
-    if delay < 0:
-        raise MeasureError(f"EN leads the output by {-1e9 * delay:.1f} ns")
+    if delay < -LEAD_LIMIT_S:
+        raise MeasureError(f"EN leads the output by {-1e9 * delay:.1f} ns, more than {1e9 * LEAD_LIMIT_S:g} ns")
     return trip, delay
 
 

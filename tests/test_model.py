@@ -190,6 +190,13 @@ def test_trip_and_delay_falling_ramps():
     assert found_delay == pytest.approx(delay, rel=1e-6)
 
 
+def test_trip_and_delay_small_lead_is_kept_signed():
+    trip, delay = 8.02, -7.5e-9
+    found_trip, found_delay = model.trip_and_delay((0.12e6, trip + 0.12e6 * delay), (1e6, trip + 1e6 * delay))
+    assert found_trip == pytest.approx(trip, abs=1e-9)
+    assert found_delay == pytest.approx(delay, rel=1e-6)
+
+
 def test_trip_and_delay_bad_ramps_fail():
     with pytest.raises(MeasureError):
         model.trip_and_delay((1e6, 8.0), (1e6, 8.1))
