@@ -14,6 +14,9 @@ CONFIG = os.path.join(ROOT, "signoff", "neva_bias.toml")
 BEGIN = "<!-- specification table: begin -->"
 END = "<!-- specification table: end -->"
 VIEWS = ("schematic", "extracted", "model")
+# The model runs start-up and the limit cycle at code 1000 only, so it stands beside those benches' rows and no
+# other (not beside trim, which reads the trimmed code)
+MODELLED_BENCHES = ("startup", "reg")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -133,8 +136,10 @@ class Run:
         bench, name = row["figure"].split(".", 1)
         if bench == "model":
             value = dict(self.values.get(row["name"], [])).get(corner)
-        else:
+        elif bench in MODELLED_BENCHES:
             value = figures.get(name)
+        else:
+            value = None
         if value is None:
             return None
         return format_value(value), value

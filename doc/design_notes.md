@@ -258,6 +258,15 @@ from VSS (40 uA into PH1 while it is still low, in the rails' record). The ladde
 the rail current is counted only while the rail pfet's gate is low. The bench reads 194, 169 and 222 fF at tt, ss
 and ff (e0cd4b3), the bench's 30 fF of rail wire included.
 
+## The model bench stopped on the comparator fault
+
+The model bench fits each trip point and its delay from the EN edge on a slow and a fast ramp. With the
+comparator's bias ten times too large (the planted fault), the falling trip's fit gave a delay of -7.5 ns at tt,
+and the bench stopped, so the fault's run on model_efficiency gave no figure in the first CI run of the faults. The
+tap of the compensated divider runs slightly ahead of VOUT on the fast ramp, and the faster comparator no longer
+hides it behind its own delay. The bench now keeps a lead of up to 50 ns as a signed delay, which the model applies
+like any other, and fails a larger one as a broken record.
+
 ## Inner nodes in the final runs
 
 These were read from the records of the runs named, on the extracted core unless said otherwise.
