@@ -41,7 +41,7 @@ values where none is given.
 | r_load | 8 MOhm in parallel with the divider string | Ohm |
 | vt_current0 to 3, vt_drop0 to 3 | transfer points, stage current and V_T, rising in current | A, V |
 | trip_up, trip_down | comparator trip points on the output | V |
-| delay_off, delay_on | delay from the output's crossing to EN falling and rising | s |
+| delay_off, delay_on | delay from the output's crossing to EN falling and rising; a small negative value is a lead of the divider's tap | s |
 | t_wake | EN after PD release from a long power-down | s |
 | i_comp_on, i_comp_off | comparator and bias current with EN high and low | A |
 | e_cycle | drivers and clock generator, energy a clock cycle | J |
