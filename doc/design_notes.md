@@ -293,3 +293,15 @@ These were read from the records of the runs named, on the extracted core unless
 - Phase rails (`clk_driver` at tt, e0cd4b3, rails written out): PH1 falls in well under 10 ns and rises in about
   10 ns, undershoots to -0.165 V, and PH2 reaches 3.33 V. The ladder's input draws up to 0.21 mA on the PH1 fall.
 - Stress with CLK at 1 MHz (586d2d2): only the peaks were printed, and no waveform was saved.
+- Model bench block decks (bdabf11 to 68845ae, extracted core): the nominal 2 uA transfer copy carries only 0.82,
+  0.30 and 1.36 uA at tt, ss and ff when its drop is read, and at ss the drop is still moving (0.933 V at 3.85 us,
+  1.012 V at 4.85 us). In the held core no diode conducts, the mid5 node sits between its plates, and the energy a
+  cycle is steady to 0.1 % over three 1 us windows.
+- Clock gate fault (reg at tt, 8 us rerun with the clock outputs and phase rails saved): one PH1-low, PH2-high half
+  period passes after release, then EN rises at 2.13 us and stays high while P1 and PH1 stay high and P2 and PH2 low.
+  VOUT stalls at 0.36 V and sags to 0.24 V, and TAP sits at 0.04 to 0.09 V.
+- Comparator bias fault (20 us rerun at tt): TAP steps 30 to 50 mV at each phase edge, EN drops for about 15 ns
+  inside bursts, and RUN swings 0.4 to 3.2 V while the phase rails keep switching.
+- Reversed taps (trip deck, sample 7 at ss, code 1110, wide triangle): TAP runs 1.13 to 1.36 V over the ramp, and EN
+  falls at VOUT 7.706 V and rises at 7.616 V.
+
