@@ -62,7 +62,10 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - A 60 mV error in V_T moves start-up at ss by 10 %, and a V_T read off a DC curve misses by about 13 %.
      - erodes model_agreement
      - V_T comes from a one-stage transfer bench with the real driver and non-overlap, at each corner.
-     - Block bench ``stage_transfer``, read by ``sizing/ladder.py``. The model is not built.
+     - CI: ``model`` takes V_T at four metered stage currents from transfer copies at each corner and prints the
+       model's t_7v2 at V_T +- 20 mV (at ss -2.2 and +2.9 %); row model_agreement met within 2.1 % at every
+       corner. Block bench ``stage_transfer``, read by ``sizing/ladder.py``, still reads its 2 uA copy unsettled
+       (listed in ``signoff/pending``).
    * - R8
      - With IBIAS open EN is set by leakage, and if it reads high the pump runs open loop to about 14 V.
      - minor
