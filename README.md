@@ -18,7 +18,7 @@ compensation capacitors are cap_mim_m3_1, and the divider is res_xhigh_po.
 ## Results
 
 The figures below come from one `signoff run signoff/neva_bias.toml` in `.ci/run` on a clean clone of commit
-e4ad888. neva_core is simulated from its capacitance-only extraction and the other blocks as transistors with
+5255376, which ended SIGNOFF PASS (as did `signoff/neva_core.toml`). neva_core is simulated from its capacitance-only extraction and the other blocks as transistors with
 junction areas and estimated wire loads. The model figures come from the model bench of the same run, which feeds
 the real-number model from block simulations at each corner. The datasheet (`doc/datasheet.md`) gives every row at
 each corner with its schematic, extracted and model figures, the margins and the runs that made them, the ports and
@@ -43,6 +43,12 @@ drawn core.
 Every row of the specification and of the project is met at every corner except the 14 % efficiency stretch row,
 which gates nothing. The trip rows exercise the divider, mux and comparator as transistors, with mismatch. What is
 still open stands in `signoff/pending` (see Open items).
+
+CI (`.ci/run` at 5255376) took 2878 s of wall time on 8 cores: 1230 s for the rows, 1581 s for the faults and
+about a minute for the drawn core. The faults check reruns each fault's row on one core, so the reversed-taps
+fault's 40 trip_mc samples take about 25 minutes in any case. On a 2-core machine the whole run is estimated at 65
+to 70 minutes, within the 120 minutes allowed, from about 3,800 s of processor time for the rows and 3,100 s of
+ngspice time in the faults.
 
 Run the macro at typical (start-up, then regulation, figures printed and `doc/typical.png` written):
 
