@@ -208,6 +208,10 @@ its row from passing to failing:
 | trim_taps_reversed (the mux's first level wired from the foot of the string) | `cells/neva_divider.spice` | trimmed_trip_error_cold |
 | clock_gate_en_polarity (the clock gate's NOR on the latch's other output) | `cells/neva_clkgen.spice` | regulates_typical |
 
+In the CI run at 5255376 every fault failed its row: the efficiency fell to 8.74 % and the model's to 8.97 %, 3 of
+the 40 reversed-taps samples left +-1 % after trim (worst -1.42 %) and trim rejected all 40, the clock-gate fault
+left the output at 0.254 V, and LVS of the faulted core failed.
+
 The trim procedure (`trim/search.py`, `trim/production.py`) binary-searches the code on measured output, measures the
 result and its two neighbours, keeps the best code of all that it measured, and then reads the held code at the
 corner. It rejects a part whose output rises less than half a step per code over its readings (or falls), with the
