@@ -282,7 +282,7 @@ of the CI run at commit ca12283 on the extracted core, and the same benches give
 Only neva_core (the phase drivers and the ladder) is drawn. The clock generator, the divider and the comparator
 exist as schematics only, so the area of the whole macro is not known yet. `layout/neva_core.py` draws the core with
 gdstk (`make layout` writes `build/gds/neva_core.gds`), and the core is clean in Magic's and KLayout's DRC and
-matched by netgen in the sign-off of `signoff/neva_core.toml` (CI run at commit ca12283, verdict PASS).
+matched by netgen in the sign-off of `signoff/neva_core.toml` (CI run at commit 5255376, verdict PASS).
 
 neva_core is 418.5 x 68.8 um (28,775 um2). Its flyers stand in one row of 14 equal 26.3 um MIM units along the
 bottom edge, with the PH1 and PH2 rails (3 um met2) beneath them and the drivers at the left end. The diode stages,
