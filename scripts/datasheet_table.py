@@ -75,7 +75,10 @@ def bench_figures(folder, bench, corner):
         for line in handle:
             match = FIGURE.match(line)
             if match:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
+                if not math.isfinite(value):
+                    raise TableError(f"{path}: {match.group(1)} = {match.group(2)} is not finite")
+                found[match.group(1)] = value
     return found
 
 
