@@ -85,13 +85,14 @@ def steady_output(table, window):
     }
 
 
-def regulation(table, cycles, window=STEADY_WINDOW_S):
+def regulation(table, cycles, window=STEADY_WINDOW_S, steady=False):
+    """Figures over whole limit cycles. With steady, a pump that never cycles is read over the record's end."""
     t = table["time"]
     half = float(np.median(table["v(vdd)"])) / 2
 
-    # Read a pump that never cycles over the end of the record. A record with a few cycles, too few to
-    # average, is a short record and still fails.
-    if len(crossings(t, table["v(xdut.en)"], half, "rise")) < 2:
+    # Read a pump that never cycles over the end of the record, for the reg bench only; trim must not take such
+    # a reading. A record with a few cycles, too few to average, is a short record and still fails.
+    if steady and len(crossings(t, table["v(xdut.en)"], half, "rise")) < 2:
         print(f"reg: no limit cycle found, VOUT read over the last {1e6 * window:g} us of the record",
               file=sys.stderr)
         return steady_output(table, window)
@@ -163,7 +164,7 @@ def main(argv=None):
         if args.bench == "startup":
             result = startup(read_table(path, COLUMNS + ["v(pd)"]))
         elif args.bench == "reg":
-            result = regulation(read_table(path, COLUMNS + ["v(xdut.en)"]), args.cycles)
+            result = regulation(read_table(path, COLUMNS + ["v(xdut.en)"]), args.cycles, steady=True)
         else:
             result = power_down(read_table(path, COLUMNS), args.window)
     except MeasureError as error:

@@ -144,7 +144,7 @@ def stalled_record(stop=45e-6, points=45001):
 
 def test_regulation_without_limit_cycle_reads_the_record_end(capsys):
     t, vout, enable = stalled_record()
-    figures = post.regulation(record(t, vout, 5e-6, 2e-6, enable=enable), 10)
+    figures = post.regulation(record(t, vout, 5e-6, 2e-6, enable=enable), 10, steady=True)
     assert figures["vout_mean_v"] == pytest.approx(2.0, abs=1e-3)
     assert figures["ripple_pp_pct"] == pytest.approx(100 * 0.2 / 8.0, rel=1e-3)
     assert "idd_ua" not in figures and "en_runts" not in figures
@@ -155,14 +155,21 @@ def test_regulation_without_limit_cycle_takes_only_the_window():
     # The 3.0 V part of the record lies before the last 10 us and must not count, with EN stuck low as well
     t, vout, enable = stalled_record()
     for stuck in (enable, np.zeros_like(t)):
-        figures = post.regulation(record(t, vout, 5e-6, 2e-6, enable=stuck), 10)
+        figures = post.regulation(record(t, vout, 5e-6, 2e-6, enable=stuck), 10, steady=True)
         assert figures["vout_mean_v"] == pytest.approx(2.0, abs=1e-3)
-    wide = post.regulation(record(t, vout, 5e-6, 2e-6, enable=enable), 10, window=20e-6)
+    wide = post.regulation(record(t, vout, 5e-6, 2e-6, enable=enable), 10, window=20e-6, steady=True)
     assert wide["vout_mean_v"] == pytest.approx((5 * 3.0 + 15 * 2.0) / 20, abs=1e-3)
 
 
 def test_regulation_without_limit_cycle_in_a_short_record_fails():
     t, vout, enable = stalled_record(stop=8e-6, points=8001)
+    with pytest.raises(MeasureError):
+        post.regulation(record(t, vout, 5e-6, 2e-6, enable=enable), 10, steady=True)
+
+
+def test_trim_reading_without_limit_cycle_fails():
+    # Only the reg bench reads a stalled pump; a trim reading of one must fail
+    t, vout, enable = stalled_record()
     with pytest.raises(MeasureError):
         post.regulation(record(t, vout, 5e-6, 2e-6, enable=enable), 10)
 
