@@ -221,6 +221,9 @@ vt_v is read, so the V_T at 2 uA in the sizing table is read at a lower current 
 With the clock gate taking EN inverted, EN rose once after release and stayed high, and the reg post stopped at
 "0 whole limit cycles". When EN has fewer than two rising edges, the post now prints the mean and peak-to-peak of
 VOUT over the last 10 us and says on stderr that no limit cycle was found. A record with a few cycles still fails.
+Only the reg bench reads a stalled pump this way. Production trim takes its readings through the same function
+and must not accept one from a part that never cycles, so a trim reading still fails there. Such a run still fails
+regulation_current and enable_runts, which then have no figure.
 
 ## The trip bench lost a reversed part's trips
 
