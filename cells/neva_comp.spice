@@ -55,11 +55,14 @@ XNHYSTSTOP MIRROR RUNB HYST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1
 * Clamp the first-stage output near its trip point, so a small overdrive moves it back across in a few
 * nanoseconds. The low clamp follows a stack whose lower diode is a load finger at a fraction of its
 * current; the high clamp is a PMOS that opens about 0.25 V above the trip point.
+* The low clamp draws its current through a 0.5 uA limit. Without it, the clamp carried the whole mirrored tail
+* (about 4 uA from VDD) all through start-up, where the tap sits far below VREF; near the trip it carries less.
 XPCLAMPREF CLAMPREF PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.15 uA
 XNCLAMPTOP CLAMPREF CLAMPREF CLAMPMID VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNCLAMPBOT CLAMPMID CLAMPMID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load finger, sets the low clamp
 XNCLAMPPARK CLAMPREF PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNCLAMPLOW VDD CLAMPREF FIRST VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches NCLAMPTOP
+XPCLAMPLIMIT CLAMPSUPPLY PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.5 uA
+XNCLAMPLOW CLAMPSUPPLY CLAMPREF FIRST VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches NCLAMPTOP
 XPCLAMPHIGH VSS VSS FIRST FIRST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ own well, below 20 nA at the trip point
 
 * second stage
@@ -108,6 +111,7 @@ Cw_HYST HYST VSS 1f
 Cw_HYSTS HYSTS VSS 1f
 Cw_CLAMPREF CLAMPREF VSS 2f
 Cw_CLAMPMID CLAMPMID VSS 1f
+Cw_CLAMPSUPPLY CLAMPSUPPLY VSS 1f
 Cw_RUN RUN VSS 2f
 Cw_RUNB RUNB VSS 2f
 Cw_RUNR RUNR VSS 1f
