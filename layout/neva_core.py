@@ -6,42 +6,49 @@ from pathlib import Path
 
 import gdstk
 
-# Devices of the driver and ladder netlists
 GATE_LENGTH = 0.5
-DRIVER_PMOS = [  # (drain, gate, source, w)
-    ("d1", "P1", "VDD", 1.0),  # rail gate, switches in under 1 ns
-    ("PH1", "d1", "VDD", 6.0),  # rail edge of about 19 ns
-    ("d2", "P2", "VDD", 1.0),
-    ("PH2", "d2", "VDD", 6.0),
-]
+
+# Driver chains as (diffusion columns, gates, width)
+# The rail devices are folded into two fingers, which LVS merges back into one device of the schematic's width.
 DRIVER_NMOS = [
-    ("d1", "P1", "VSS", 0.42),  # rail gate, switches in under 1 ns
-    ("PH1", "d1", "VSS", 10.0),  # strong pull-down of the rail
-    ("d2", "P2", "VSS", 0.42),
-    ("PH2", "d2", "VSS", 10.0),
+    (["d1", "VSS"], ["P1"], 0.42),
+    (["PH1", "VSS", "PH1"], ["d1", "d1"], 5.0),
+    (["d2", "VSS"], ["P2"], 0.42),
+    (["PH2", "VSS", "PH2"], ["d2", "d2"], 5.0),
 ]
-DIODE_WIDTH = 4.0  # V_T near 1.05 V at ss
-BULK_WIDTH = 8.0  # couples the well to both nodes in the dead zone
-STAGES = 6
+DRIVER_PMOS = [
+    (["d1", "VDD"], ["P1"], 1.0),
+    (["PH1", "VDD", "PH1"], ["d1", "d1"], 3.0),
+    (["d2", "VDD"], ["P2"], 1.0),
+    (["PH2", "VDD", "PH2"], ["d2", "d2"], 3.0),
+]
+DIODE_WIDTH = 4.0
+PAIR_FINGER = 4.0  # each bulk device is two 4 um fingers, 8 um in the schematic
 
-# Well bootstraps and midpoint balance devices, none in this ladder
-# A bootstrap MIM from a well to PH1 would carry the stage voltage, and a balance pfet forward-biases in start-up.
-BOOTSTRAP = 2.5
-BOOTSTRAPS = []
-BALANCE = []
-
-# Flyers as parallel units of one size
+# Flyer units
 # LVS compares MIM area after parallel merging, so a 37.2 um square flyer is drawn as two 26.3 um units.
-UNIT = 26.3  # 1.4 pF, a single-flyer stage
-FLYERS = [  # (name, top plate, bottom plate, units)
-    ("C1", "n1", "PH1", 1),
-    ("C2", "n2", "PH2", 1),
-    ("C3T", "n3", "mid3", 2),
-    ("C3B", "mid3", "PH1", 2),
-    ("C4T", "n4", "mid4", 2),
-    ("C4B", "mid4", "PH2", 2),
-    ("C5T", "n5", "mid5", 2),
-    ("C5B", "mid5", "PH1", 2),
+UNIT = 26.3
+RIM = 0.14
+PLATE = UNIT + 2 * RIM
+GAP = 1.3  # keeps a neighbour's plate 1.44 um from the capm, over Magic's 1.34 um
+PITCH = PLATE + GAP
+STRIP = 2.5
+TAB = 3.0
+FLYERS = [  # (name, top plate, bottom plate, row, column, strap centre from the plate's left edge)
+    ("C1", "n1", "PH1", "lower", 0, 23.0),
+    ("C2", "n2", "PH2", "upper", 0, 10.0),
+    ("C3T", "n3", "mid3", "lower", 1, PLATE / 2),
+    ("C3T", "n3", "mid3", "lower", 2, PLATE / 2),
+    ("C3B", "mid3", "PH1", "lower", 3, PLATE / 2),
+    ("C3B", "mid3", "PH1", "lower", 4, PLATE / 2),
+    ("C4B", "mid4", "PH2", "upper", 1, PLATE / 2),
+    ("C4B", "mid4", "PH2", "upper", 2, PLATE / 2),
+    ("C4T", "n4", "mid4", "upper", 3, PLATE / 2),
+    ("C4T", "n4", "mid4", "upper", 4, PLATE / 2),
+    ("C5B", "mid5", "PH1", "lower", 5, PLATE / 2),
+    ("C5B", "mid5", "PH1", "lower", 6, PLATE / 2),
+    ("C5T", "n5", "mid5", "upper", 5, PLATE / 2),
+    ("C5T", "n5", "mid5", "upper", 6, PLATE / 2),
 ]
 
 LAYERS = {
@@ -59,13 +66,14 @@ CUTS = {
     "via2": (0.20, 0.20, 0.085, 0.09),
     "via3": (0.20, 0.20, 0.09, 0.09),
 }
-STACK = ["met1", "met2", "met3", "met4"]
-CUT_BETWEEN = {"met1": "via1", "met2": "via2", "met3": "via3"}
+VIAS = ("via1", "via2", "via3")
 
-TRACK_WIDTH = 0.4
+TRACK_WIDTH = 0.6
 TRACK_PITCH = 0.75
-VERTICAL_WIDTH = 0.6
+DROP_WIDTH = 0.8
 CHAIN_GAP = 0.4
+BAR = 0.6
+RAIL = 2.0
 
 
 def snap(value):
@@ -85,29 +93,23 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, snap(x), snap(y)))
 
-    def cuts(self, cut, x0, y0, x1, y1, pitch=None):
+    def cuts(self, cut, x0, y0, x1, y1, pitch=None, margins=None):
         """Fill a rectangle of overlap with cuts, keeping the outer enclosure of both metals."""
         size, space, lower, upper = CUTS[cut]
-        margin = max(lower, upper)
+        margin_x, margin_y = margins or (max(lower, upper),) * 2
         pitch = pitch or size + space
-        for low, high, axis in ((x0, x1, "x"), (y0, y1, "y")):
+        for low, high, axis, margin in ((x0, x1, "x", margin_x), (y0, y1, "y", margin_y)):
             if high - low < size + 2 * margin - 1e-9:
                 raise ValueError(f"{cut} does not fit in {axis} from {low} to {high}")
-        columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
-        rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
+        columns = int((x1 - x0 - 2 * margin_x - size) / pitch + 1e-9) + 1
+        rows = int((y1 - y0 - 2 * margin_y - size) / pitch + 1e-9) + 1
+        if cut in VIAS and columns * rows < 2:
+            raise ValueError(f"a single {cut} at ({x0}, {y0})")
         left = (x0 + x1 - (columns - 1) * pitch - size) / 2
         bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
         for i in range(columns):
             for j in range(rows):
                 self.rect(cut, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
-
-    def via(self, lower, upper, x0, y0, x1, y1):
-        """Join two metals over a rectangle that both already cover."""
-        levels = STACK[STACK.index(lower):STACK.index(upper) + 1]
-        for below, above in zip(levels, levels[1:]):
-            self.rect(below, x0, y0, x1, y1)
-            self.rect(above, x0, y0, x1, y1)
-            self.cuts(CUT_BETWEEN[below], x0, y0, x1, y1)
 
     def write(self, path, name):
         library = gdstk.Library(unit=1e-6, precision=5e-9)
@@ -125,28 +127,26 @@ class Drawing:
 class Block:
     """Chains of MOS devices, bottom aligned, with an m2 track for every net below them and guard rings."""
 
-    def __init__(self, drawing, kind, chains, nets, x0, y0, well=None, ring_nets=None):
+    def __init__(self, drawing, kind, chains, nets, x0, y0, ring_nets=None):
         self.d = drawing
         self.kind = kind
         self.nets = nets
         self.strips = []  # (x, net, top)
         self.y0 = y0
         cursor = x0
-        self.diffs = []
-        for columns, gates, width, length in chains:
-            cursor = self.chain(cursor, columns, gates, width, length) + CHAIN_GAP
+        for columns, gates, width in chains:
+            cursor = self.chain(cursor, columns, gates, width) + CHAIN_GAP
         self.diff_x0 = x0
         self.diff_x1 = cursor - CHAIN_GAP
         self.diff_y1 = y0 + max(chain[2] for chain in chains)
         self.track_y = {net: y0 - 1.0 - index * TRACK_PITCH for index, net in enumerate(nets)}
         self.route()
-        self.rings(well, ring_nets or {})
+        self.rings(ring_nets or {})
 
-    def chain(self, x0, columns, gates, width, length):
-        d, y0 = self.d, self.y0
+    def chain(self, x0, columns, gates, width):
+        d, y0, length = self.d, self.y0, GATE_LENGTH
         x1 = x0 + 0.29 * len(columns) + length * len(gates)
         d.rect("diff", x0, y0, x1, y0 + width)
-        self.diffs.append((x0, y0, x1, y0 + width))
 
         # Contact the diffusion columns
         count = int((width - 0.12 - 0.17) / 0.34 + 1e-9) + 1
@@ -165,11 +165,11 @@ class Block:
                 d.rect("mcon", center - 0.085, mcon_first + j * 0.36, center + 0.085, mcon_first + j * 0.36 + 0.17)
             self.strips.append((center, net, mcon_top + 0.06))
             if index < len(gates):
-                self.gate(center + 0.145, gates[index], width, length)
+                self.gate(center + 0.145, gates[index], width)
         return x1
 
-    def gate(self, left, net, width, length):
-        d, y0 = self.d, self.y0
+    def gate(self, left, net, width):
+        d, y0, length = self.d, self.y0, GATE_LENGTH
         center = left + length / 2
         d.rect("poly", left, y0 - 0.53, left + length, y0 + width + 0.2)
 
@@ -183,17 +183,19 @@ class Block:
     def route(self):
         d = self.d
         self.strips.sort()
+
+        # Land each strip on its track with two via1 cuts stacked across the track
         for x, net, top in self.strips:
             y = self.track_y[net]
-            d.rect("met1", x - 0.115, y - 0.16, x + 0.115, top)
-            d.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-            d.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            d.rect("met1", x - 0.115, y - 0.32, x + 0.115, top)
+            d.rect("met1", x - 0.13, y - 0.32, x + 0.13, y + 0.32)
+            d.cuts("via1", x - 0.13, y - 0.32, x + 0.13, y + 0.32, margins=(0.055, 0.085))
 
         # Bridge neighbours of one net
         for (x, net, _), (x_next, net_next, _) in zip(self.strips, self.strips[1:]):
             if net == net_next and x_next - x < 0.8:
                 y = self.track_y[net]
-                d.rect("met1", x, y - 0.16, x_next, y + 0.16)
+                d.rect("met1", x, y - 0.32, x_next, y + 0.32)
 
     def ring(self, x0, y0, x1, y1, tap_type):
         """A 0.29 um tap ring whose inner edge is the given box, contacted on li and met1."""
@@ -233,10 +235,10 @@ class Block:
                 else:
                     d.rect(cut, middle - 0.085, a, middle + 0.085, a + 0.17)
 
-    def rings(self, well, ring_nets):
+    def rings(self, ring_nets):
         d = self.d
         low_track = min(self.track_y.values())
-        inner = (self.diff_x0 - 0.38, low_track - 0.2 - 0.4, self.diff_x1 + 0.38, self.diff_y1 + 0.38)
+        inner = (self.diff_x0 - 0.38, low_track - TRACK_WIDTH / 2 - 0.4, self.diff_x1 + 0.38, self.diff_y1 + 0.38)
         if self.kind == "p":
             d.rect("psdm", self.diff_x0 - 0.125, self.y0 - 0.125, self.diff_x1 + 0.125, self.diff_y1 + 0.125)
             ntap = self.ring(*inner, "n")
@@ -249,251 +251,242 @@ class Block:
             d.rect("hvntm", self.diff_x0 - 0.185, self.y0 - 0.185, self.diff_x1 + 0.185, self.diff_y1 + 0.185)
             self.ring_boxes = {"p": self.ring(*inner, "p")}
         self.box = self.ring_boxes["p"]
-        d.rect("hvi", self.box[0] - 0.3, self.box[1] - 0.3, self.box[2] + 0.3, self.box[3] + 0.3)
 
         # Run tracks out to the rings they tie to
         self.track_x = {}
         for net, y in self.track_y.items():
             ties = [tap_type for tap_type in self.ring_boxes if ring_nets.get(tap_type) == net]
-            span = self.ring_boxes["p" if "p" in ties else "n"] if ties else inner
-            if not ties:
+            if ties:
+                # Run past the ring's outer edge to keep the via1 enclosure at both ends
+                box = self.ring_boxes["p" if "p" in ties else "n"]
+                span = (box[0] - 0.1, 0, box[2] + 0.1, 0)
+            else:
                 span = (inner[0] + 0.2, 0, inner[2] - 0.2, 0)
             self.track_x[net] = (span[0], span[2])
             d.rect("met2", span[0], y - TRACK_WIDTH / 2, span[2], y + TRACK_WIDTH / 2)
             for tap_type, box in self.ring_boxes.items():
                 if tap_type in ties:
                     for x in (box[0] + 0.145, box[2] - 0.145):
-                        d.rect("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-                        d.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+                        d.rect("met1", x - 0.145, y - 0.32, x + 0.145, y + 0.32)
+                        d.cuts("via1", x - 0.145, y - 0.32, x + 0.145, y + 0.32, margins=(0.07, 0.085))
 
     def drop(self, net, x, y_end):
-        """An m3 vertical from a track at x to y_end, with a via2 on the track."""
+        """An m3 vertical from a track at x to y_end, with via2 cuts on the track."""
         y = self.track_y[net]
         low, high = self.track_x[net]
-        self.d.rect("met2", min(x - 0.3, low), y - TRACK_WIDTH / 2, max(x + 0.3, high), y + TRACK_WIDTH / 2)
-        self.d.rect("met3", x - VERTICAL_WIDTH / 2, min(y, y_end) - 0.3, x + VERTICAL_WIDTH / 2, max(y, y_end) + 0.3)
-        self.d.cuts("via2", x - 0.3, y - 0.2, x + 0.3, y + 0.2)
+        half = DROP_WIDTH / 2
+        self.d.rect("met2", min(x - half, low), y - TRACK_WIDTH / 2, max(x + half, high), y + TRACK_WIDTH / 2)
+        self.d.rect("met3", x - half, min(y, y_end) - TRACK_WIDTH / 2, x + half, max(y, y_end) + TRACK_WIDTH / 2)
+        self.d.cuts("via2", x - half, y - TRACK_WIDTH / 2, x + half, y + TRACK_WIDTH / 2)
+
+    def tie(self, bar):
+        """Join the top side of the p-tap ring to the VSS bar above it through a met2 strap."""
+        x0, _, x1, top = self.box
+        self.d.rect("met2", x0 + 0.4, top - 0.29, x1 - 0.4, bar[1])
+        self.d.cuts("via1", x0 + 0.4, top - 0.29, x1 - 0.4, top, margins=(0.085, 0.07))
+
+
+def stage(d, number, x0, y0):
+    """Diode and bulk pair of one ladder stage in an n-well of its own."""
+    low = "VDD" if number == 1 else f"n{number - 1}"
+    high = "VOUT" if number == 6 else f"n{number}"
+    well = f"well{number}"
+    diode = ([high, low], [high], DIODE_WIDTH)
+    pair = ([low, well, high, well, low], [high, low, low, high], PAIR_FINGER)
+    block = Block(d, "p", [diode, pair], [well, low, high], x0, y0, ring_nets={"n": well})
+    d.rect("hvi", block.box[0] - 0.3, block.box[1] - 0.3, block.box[2] + 0.3, block.box[3] + 0.3)
+    block.low, block.high = low, high
+    ntap = block.ring_boxes["n"]
+    block.low_x, block.high_x = ntap[0] + 0.8, ntap[2] - 0.8
+    return block
 
 
 def draw(out):
     d = Drawing()
 
-    # Draw the drivers, nmos below pmos
-    driver_nets_n = ["VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"]
-    driver_nets_p = ["VDD", "VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"]
-    nchains = [([drain, source], [gate], w, GATE_LENGTH) for drain, gate, source, w in DRIVER_NMOS]
-    pchains = [([drain, source], [gate], w, GATE_LENGTH) for drain, gate, source, w in DRIVER_PMOS]
-    nblock = Block(d, "n", nchains, driver_nets_n, 1.48, 14.5, ring_nets={"p": "VSS"})
-    pblock = Block(d, "p", pchains, driver_nets_p, 0.0, nblock.box[3] + 9.5, ring_nets={"n": "VDD", "p": "VSS"})
+    # Set the heights, bottom to top
+    lower_mid = (0.0, 0.8)
+    lower_y0 = 1.3
+    lower_y1 = lower_y0 + PLATE
+    lower_node = (lower_y1 + 1.25, lower_y1 + 2.05)
+    rail_y = {"PH1": (lower_node[1] + 0.3, lower_node[1] + 0.3 + RAIL)}
+    vdd_bar = (rail_y["PH1"][1] + 0.3, rail_y["PH1"][1] + 0.3 + BAR)
+    band_y0 = vdd_bar[1] + 0.3
 
-    # Cover both driver blocks with one thick-oxide marker
-    d.rect("hvi", min(nblock.box[0], pblock.box[0]) - 0.3, nblock.box[1] - 0.3,
-           max(nblock.box[2], pblock.box[2]) + 0.3, pblock.box[3] + 0.3)
+    # Place the stages and drivers in the band between the rows
+    stage_y0 = band_y0 + 4.97
+    driver_y0 = band_y0 + 7.97
+    s1 = stage(d, 1, 2.5, stage_y0)
+    s2 = stage(d, 2, 13.4, stage_y0)
+    s3 = stage(d, 3, 24.3, stage_y0)
+    pdrv = Block(d, "p", DRIVER_PMOS, ["VDD", "VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"], 36.15, driver_y0 + 0.75,
+                 ring_nets={"n": "VDD", "p": "VSS"})
+    ndrv = Block(d, "n", DRIVER_NMOS, ["VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"], pdrv.box[2] + 4.07, driver_y0,
+                 ring_nets={"p": "VSS"})
+    s4 = stage(d, 4, 76.0, stage_y0)
+    s5 = stage(d, 5, 133.5, stage_y0)
+    s6 = stage(d, 6, 162.0, stage_y0)
+    stages = [s1, s2, s3, s4, s5, s6]
+    blocks = stages + [pdrv, ndrv]
+    band_y1 = max(block.box[3] for block in blocks)
+    vss_bar = (band_y1 + 0.3, band_y1 + 0.3 + BAR)
+    rail_y["PH2"] = (vss_bar[1] + 0.3, vss_bar[1] + 0.3 + RAIL)
+    upper_node = (rail_y["PH2"][1] + 0.3, rail_y["PH2"][1] + 1.1)
+    upper_y0 = upper_node[1] + 1.2
+    upper_y1 = upper_y0 + PLATE
+    upper_mid = (upper_y1 + 0.5, upper_y1 + 1.3)
+    rows = {"lower": (lower_y0, lower_y1), "upper": (upper_y0, upper_y1)}
+    node_y = {"lower": lower_node, "upper": upper_node}
+    mid_y = {"lower": lower_mid, "upper": upper_mid}
 
-    # Lay the phase rails under the flyer row
-    drop_x = {net: max(nblock.box[2], pblock.box[2]) + 1.5 + index * 1.2
-              for index, net in enumerate(["VSS", "VDD", "d1", "P1", "PH1", "d2", "P2", "PH2"])}
-    rail_y = {"PH2": (0.0, 3.0), "PH1": (4.0, 7.0)}
-    row_x0 = drop_x["PH2"] + 4.0
-    # A 3.2 um gap between units lets a midpoint riser pass 1.3 um clear of both bottom plates.
-    gap = 3.2 if BALANCE else 1.6
-    pitch = UNIT + 0.28 + gap
-    units = [(name, top, bottom) for name, top, bottom, count in FLYERS for _ in range(count)]
-    row_x1 = row_x0 + len(units) * pitch
-    for net, (low, high) in rail_y.items():
-        d.rect("met2", drop_x[net] - 0.3, low, row_x1, high)
+    # Cover the drivers with one thick-oxide marker
+    d.rect("hvi", pdrv.box[0] - 0.3, min(pdrv.box[1], ndrv.box[1]) - 0.3, ndrv.box[2] + 0.3,
+           max(pdrv.box[3], ndrv.box[3]) + 0.3)
 
-    # Join the driver blocks and feed the rails
-    for net in ["d1", "P1", "PH1", "d2", "P2", "PH2"]:
-        top = pblock.track_y[net]
-        bottom = nblock.track_y[net]
-        if net in rail_y:
-            low, high = rail_y[net]
-            bottom = (low + high) / 2
-            d.rect("met3", drop_x[net] - 0.3, low + 0.3, drop_x[net] + 0.3, high - 0.3)
-            d.cuts("via2", drop_x[net] - 0.3, low + 0.3, drop_x[net] + 0.3, high - 0.3)
-        for block in (nblock, pblock):
-            block.drop(net, drop_x[net], bottom if block is nblock else top)
-        d.rect("met3", drop_x[net] - 0.3, bottom - 0.3, drop_x[net] + 0.3, top + 0.3)
+    # Join the driver tracks across the gap
+    # The pmos block sits one track pitch higher, so every shared net meets its partner at the same height.
+    for net in ["VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"]:
+        y = ndrv.track_y[net]
+        assert abs(pdrv.track_y[net] - y) < 1e-6
+        d.rect("met2", pdrv.track_x[net][1] - 0.3, y - TRACK_WIDTH / 2, ndrv.track_x[net][0] + 0.3, y + TRACK_WIDTH / 2)
+    gap_x = {"PH1": pdrv.box[2] + 1.2, "PH2": pdrv.box[2] + 2.6}
     for net in ("P1", "P2"):
-        d.label("met3", net, drop_x[net], (nblock.track_y[net] + pblock.track_y[net]) / 2)
+        d.label("met2", net, pdrv.box[2] + 1.9, ndrv.track_y[net])
 
-    # Place the flyer units in one row
-    row_y0 = 13.0
-    row_y1 = row_y0 + UNIT
-    mid_y = (8.5, 10.5)
-    tab = 3.0
-    tops = {}
-    mids = {}
-    for index, (name, top, bottom) in enumerate(units):
-        x = row_x0 + index * pitch + 0.14
-        d.rect("capm", x, row_y0, x + UNIT, row_y1)
-        d.rect("met3", x - 0.14, row_y0 - 0.14, x + UNIT + 0.14, row_y1 + 0.14)
-        d.cuts("via3", x + 0.14, row_y0 + 0.14, x + UNIT - 0.14, row_y1 - 0.14, pitch=0.8)
-        d.rect("met4", x + 0.1, row_y0 + 0.1, x + UNIT - 0.1, row_y1 - 0.1)
+    # Draw the flyer units with met4 strips on their top plates
+    # A full met4 plate would be read as wiring capacitance through the top plate, which screens it in silicon.
+    strips = {}
+    for name, top, bottom, row, column, strap in FLYERS:
+        x = column * PITCH + RIM
+        y0, y1 = rows[row]
+        d.rect("capm", x, y0 + RIM, x + UNIT, y1 - RIM)
+        for center in (x + UNIT / 4, x + 3 * UNIT / 4):
+            d.cuts("via3", center - STRIP / 2, y0 + RIM, center + STRIP / 2, y1 - RIM, pitch=0.8)
+            d.rect("met4", center - STRIP / 2, y0 + RIM + 0.1, center + STRIP / 2, y1 - RIM - 0.1)
+            strips.setdefault(top, []).append((center, row))
 
-        # Strap the bottom plate to its rail or midpoint
-        center = x + UNIT / 2
+    # Merge the bottom plates of neighbouring units on one net
+    plates = {}
+    for name, top, bottom, row, column, strap in FLYERS:
+        plates.setdefault((row, bottom), []).append(column)
+    for (row, bottom), columns in plates.items():
+        y0, y1 = rows[row]
+        runs = [[columns[0]]]
+        for column in columns[1:]:
+            if column == runs[-1][-1] + 1:
+                runs[-1].append(column)
+            else:
+                runs.append([column])
+        for run in runs:
+            d.rect("met3", run[0] * PITCH, y0, run[-1] * PITCH + PLATE, y1)
+
+    # Strap rail plates to their rails across the inner edge
+    taps = {}
+    for name, top, bottom, row, column, strap in FLYERS:
+        y0, y1 = rows[row]
+        center = column * PITCH + strap
         if bottom in rail_y:
             low, high = rail_y[bottom]
-            d.rect("met3", center - tab / 2, low + 0.3, center + tab / 2, row_y0)
-            d.cuts("via2", center - tab / 2, low + 0.3, center + tab / 2, high - 0.3)
+            edge = y1 if row == "lower" else y0
+            d.rect("met3", center - TAB / 2, min(edge, low), center + TAB / 2, max(edge, high))
+            d.cuts("via2", center - TAB / 2, low, center + TAB / 2, high)
+            taps.setdefault(bottom, []).append(center)
+
+        # Tab midpoint plates out to the midpoint bar on the outer edge
         else:
-            d.rect("met3", x + 1.0, mid_y[0], x + 1.0 + tab, row_y0)
-            d.cuts("via3", x + 1.0, mid_y[0], x + 1.0 + tab, mid_y[1])
-            mids.setdefault(bottom, []).append((x + 1.0, x + 1.0 + tab))
+            low, high = mid_y[row]
+            edge = y0 if row == "lower" else y1
+            d.rect("met3", center - TAB / 2, min(edge, low), center + TAB / 2, max(edge, high))
+            d.cuts("via3", center - TAB / 2, low, center + TAB / 2, high)
+            taps.setdefault((bottom, row), []).append(center)
 
-        # Collect top plates of nodes and midpoints
-        if top.startswith("mid"):
-            d.rect("met4", x + UNIT - 1.0 - tab, mid_y[0], x + UNIT - 1.0, row_y0 + 0.1)
-            mids.setdefault(top, []).append((x + UNIT - 1.0 - tab, x + UNIT - 1.0))
-        else:
-            tops.setdefault(top, []).append(x)
-    for net, spans in mids.items():
-        d.rect("met4", min(a for a, _ in spans), mid_y[0], max(b for _, b in spans), mid_y[1])
-
-    # Place the stages in wells of their own, sharing outer rings
-    mid_names = sorted({net for device in BALANCE for net in device[:2] if net.startswith("mid")})
-    node_names = ["VSS", "VDD"] + [f"n{k}" for k in range(1, STAGES)] + mid_names
-    node_y = {net: row_y1 + 4.0 + index * 1.5 for index, net in enumerate(node_names)}
-    stage_y0 = node_y[node_names[-1]] + 6.0
-    cursor = row_x0
-    stages = []
-    for k in range(1, STAGES + 1):
-        low = "VDD" if k == 1 else f"n{k - 1}"
-        high = "VOUT" if k == STAGES else f"n{k}"
-        well = f"well{k}"
-        chains = [([high, low], [high], DIODE_WIDTH, GATE_LENGTH), ([low, well, high], [high, low], BULK_WIDTH, GATE_LENGTH)]
-        block = Block(d, "p", chains, [well, low, high], cursor + 2.15, stage_y0, ring_nets={"n": well})
-        if abs(cursor - block.box[0]) > 1e-6:
-            raise RuntimeError("stage cells must abut on their p-tap rings")
-        stages.append((block, low, high))
-        cursor = block.box[2] - 0.29
-
-    # Place the balance pfets after the stages, each in a well of its own
-    balances = []
-    for drain, source, width, length in BALANCE:
-        chains = [([drain, source], [source], width, length)]
-        block = Block(d, "p", chains, [source, drain], cursor + 2.15, stage_y0, ring_nets={"n": source})
-        balances.append((block, source, drain))
-        cursor = block.box[2] - 0.29
-    top = max(block.box[3] for block, _, _ in stages + balances)
-    line_y = {"PH2": (top + 1.0, top + 2.0), "PH1": (top + 2.5, top + 3.5)}
-    feeds = {net: [] for net in line_y}
-
-    # Drop the stage nodes to their tracks
-    reach = {net: [] for net in node_names}
-    for block, low, high in stages:
-        inner = block.ring_boxes["n"]
-        block.drop(low, inner[0] + 0.8, node_y.get(low, block.track_y[low]))
-        reach[low].append(inner[0] + 0.8)
-        if high == "VOUT":
-            block.drop(high, inner[2] - 0.8, block.box[1] - 1.0)
-            d.label("met3", "VOUT", inner[2] - 0.8, block.box[1] - 1.0)
-        else:
-            block.drop(high, inner[2] - 0.8, node_y[high])
-            reach[high].append(inner[2] - 0.8)
-
-    # Drop the balance pfets to their tracks and lines
-    for block, source, drain in balances:
-        inner = block.ring_boxes["n"]
-        for net, x in ((source, inner[0] + 0.8), (drain, inner[2] - 0.8)):
-            if net in line_y:
-                low, high = line_y[net]
-                block.drop(net, x, high - 0.3)
-                d.cuts("via2", x - 0.3, low, x + 0.3, high)
-                feeds[net].append(x)
+    # Extend the top-plate strips to their bars
+    for net, places in strips.items():
+        for center, row in places:
+            y0, y1 = rows[row]
+            inward = not net.startswith("mid")
+            if (row == "lower") == inward:
+                d.rect("met4", center - STRIP / 2, y1 - RIM - 0.1, center + STRIP / 2,
+                       (node_y if inward else mid_y)[row][1])
             else:
-                block.drop(net, x, node_y[net])
-                reach[net].append(x)
+                d.rect("met4", center - STRIP / 2, (node_y if inward else mid_y)[row][0], center + STRIP / 2,
+                       y0 + RIM + 0.1)
+            if not inward:
+                taps.setdefault((net, row), []).append(center)
 
-    # Raise each midpoint through the gap beside its pair
-    for net in mid_names:
-        last = max(index for index, unit in enumerate(units) if unit[2] == net)
-        x = row_x0 + (last + 1) * pitch - gap / 2
-        d.rect("met3", x - 0.3, mid_y[0], x + 0.3, node_y[net] + 0.3)
-        d.cuts("via3", x - 0.3, mid_y[0], x + 0.3, mid_y[1])
-        reach[net].append(x)
-
-    # Couple each well to its rails, bootstraps above the stage row
-    bar_y = top + 6.0
-    plate_y = bar_y + 1.9
-    for k, (block, low, high) in enumerate(stages, 1):
-        inner = block.ring_boxes["n"]
-        middle = (inner[0] + inner[2]) / 2
-        own = {low: inner[0] + 0.8, high: inner[2] - 0.8}
-        rails = [rail for stage, rail in BOOTSTRAPS if stage == k]
-        if not rails:
+    # Run the midpoint bars, joining mid5 across the rows at the right edge
+    right = 7 * PITCH - GAP
+    for key, xs in taps.items():
+        if key in rail_y:
             continue
-        centers = [middle - 1.84, middle + 1.84][:len(rails)]
-        for center, rail in zip(centers, rails):
-            left = center - BOOTSTRAP / 2
-            d.rect("capm", left, plate_y, left + BOOTSTRAP, plate_y + BOOTSTRAP)
-            d.rect("met3", left - 0.14, plate_y - 0.14, left + BOOTSTRAP + 0.14, plate_y + BOOTSTRAP + 0.14)
-            d.cuts("via3", left + 0.14, plate_y + 0.14, left + BOOTSTRAP - 0.14, plate_y + BOOTSTRAP - 0.14)
-            d.rect("met4", left + 0.1, plate_y + 0.1, left + BOOTSTRAP - 0.1, plate_y + BOOTSTRAP - 0.1)
-            d.rect("met4", center - 0.3, bar_y - 0.3, center + 0.3, plate_y + 0.5)
-            if rail in own:
-                x = own[rail]
-                d.rect("met3", x - 0.3, block.track_y[rail] - 0.3, x + 0.3, plate_y)
-            else:
-                low_y, high_y = line_y[rail]
-                d.rect("met3", center - 0.4, low_y, center + 0.4, plate_y)
-                d.cuts("via2", center - 0.4, low_y, center + 0.4, high_y)
-                feeds[rail].append(center)
-        well = block.nets[0]
-        d.rect("met4", min(centers + [middle]) - 0.3, bar_y - 0.3, max(centers + [middle]) + 0.3, bar_y + 0.3)
-        block.drop(well, middle, bar_y)
-        d.cuts("via3", middle - 0.3, bar_y - 0.3, middle + 0.3, bar_y + 0.3)
+        net, row = key
+        low, high = mid_y[row]
+        end = right + 1.3 if net == "mid5" else max(xs) + TAB / 2
+        d.rect("met4", min(xs) - TAB / 2, low, end, high)
+    d.rect("met4", right + 0.5, lower_mid[0], right + 1.3, upper_mid[1])
 
-    # Run the phase lines over the cells from the driver verticals
-    for net, (low, high) in line_y.items():
-        if not feeds[net]:
-            continue
-        x = drop_x[net]
-        d.rect("met3", x - 0.3, pblock.track_y[net], x + 0.3, high)
-        d.cuts("via2", x - 0.3, low, x + 0.3, high)
-        d.rect("met2", x - 0.3, low, max(feeds[net]) + 0.5, high)
-
-    # Bring the supplies over from the drivers
-    vss_x = stages[0][0].box[0] + 0.145
-    d.via("met1", "met2", vss_x - 0.145, stage_y0 - 0.3, vss_x + 0.3, stage_y0 + 0.3)
-    d.rect("met2", vss_x - 0.145, stage_y0 - 0.3, vss_x + 1.2, stage_y0 + 0.3)
-    d.rect("met3", vss_x + 0.6 - 0.3, node_y["VSS"] - 0.3, vss_x + 0.6 + 0.3, stage_y0 + 0.3)
-    d.cuts("via2", vss_x + 0.3, stage_y0 - 0.3, vss_x + 0.9, stage_y0 + 0.3)
-    reach["VSS"].append(vss_x + 0.6)
-    for net in ("VSS", "VDD"):
-        x = drop_x[net]
-        pblock.drop(net, x, node_y[net])
-        if net == "VSS":
-            nblock.drop(net, x, pblock.track_y[net])
-        reach[net].append(x)
-        d.label("met3", net, x, node_y[net] - 1.0)
-
-    # Raise the top plates to their tracks, clear of the stage drops
-    taken = [x for xs in reach.values() for x in xs]
-    for net, lefts in tops.items():
-        for left in lefts:
-            x = left + 2.0
-            while any(abs(x - other) < 1.5 for other in taken):
-                x += 0.5
-            d.rect("met4", x - 1.0, row_y1 - 0.1, x + 1.0, row_y1 + 2.5)
-            d.cuts("via3", x - 1.0, row_y1 + 1.5, x + 1.0, row_y1 + 2.5)
-            d.rect("met3", x - 1.0, row_y1 + 1.5, x + 1.0, row_y1 + 2.5)
-            d.rect("met3", x - 0.3, row_y1 + 1.5, x + 0.3, node_y[net] + 0.3)
-            reach[net].append(x)
-
-    # Run the node tracks
+    # Drop the stage nodes to the node bars
+    node_row = {"n1": "lower", "n2": "upper", "n3": "lower", "n4": "upper", "n5": "upper"}
+    reach = {net: [center - STRIP / 2 for center, _ in strips[net]] + [center + STRIP / 2 for center, _ in strips[net]]
+             for net in node_row}
+    for block in stages:
+        for net, x in ((block.low, block.low_x), (block.high, block.high_x)):
+            if net not in node_row:
+                continue
+            low, high = node_y[node_row[net]]
+            block.drop(net, x, (low + high) / 2)
+            d.rect("met3", x - DROP_WIDTH / 2, low, x + DROP_WIDTH / 2, high)
+            d.cuts("via3", x - DROP_WIDTH / 2, low, x + DROP_WIDTH / 2, high)
+            reach[net] += [x - DROP_WIDTH / 2, x + DROP_WIDTH / 2]
     for net, xs in reach.items():
-        y = node_y[net]
-        d.rect("met4", min(xs) - 0.3, y - 0.5, max(xs) + 0.3, y + 0.5)
-        for x in xs:
-            d.cuts("via3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        low, high = node_y[node_row[net]]
+        d.rect("met4", min(xs), low, max(xs), high)
+
+    # Check that node bars in one row keep apart
+    for row in rows:
+        spans = sorted((min(xs), max(xs)) for net, xs in reach.items() if node_row[net] == row)
+        for (_, end), (start, _) in zip(spans, spans[1:]):
+            if start - end < 0.3:
+                raise RuntimeError(f"node bars of the {row} row are {start - end:.2f} um apart")
+
+    # Run the phase rails and feed them from the drivers
+    for net, x in gap_x.items():
+        low, high = rail_y[net]
+        track = ndrv.track_y[net]
+        d.rect("met3", x - DROP_WIDTH / 2, min(track, low) - 0.3, x + DROP_WIDTH / 2, max(track, high) + 0.3)
+        d.cuts("via2", x - DROP_WIDTH / 2, track - TRACK_WIDTH / 2, x + DROP_WIDTH / 2, track + TRACK_WIDTH / 2)
+        d.cuts("via2", x - DROP_WIDTH / 2, low, x + DROP_WIDTH / 2, high)
+        taps[net].append(x)
+    for net, (low, high) in rail_y.items():
+        d.rect("met2", min(taps[net]) - TAB / 2, low, max(taps[net]) + TAB / 2, high)
+
+    # Bring VDD to the first stage and VOUT out below the last
+    vdd_x = pdrv.box[0] - 1.0
+    for block, x in ((s1, s1.low_x), (pdrv, vdd_x)):
+        block.drop("VDD", x, vdd_bar[0])
+        d.cuts("via2", x - DROP_WIDTH / 2, vdd_bar[0], x + DROP_WIDTH / 2, vdd_bar[1])
+    d.rect("met2", s1.low_x - DROP_WIDTH / 2, vdd_bar[0], vdd_x + DROP_WIDTH / 2, vdd_bar[1])
+    d.label("met2", "VDD", s1.low_x, (vdd_bar[0] + vdd_bar[1]) / 2)
+    s6.drop("VOUT", s6.high_x, s6.box[1] - 0.5)
+    d.label("met3", "VOUT", s6.high_x, s6.box[1] - 0.5)
+
+    # Tie every guard ring to the VSS bar
+    d.rect("met2", s1.box[0], vss_bar[0], s6.box[2], vss_bar[1])
+    d.label("met2", "VSS", s1.box[0] + 1.0, (vss_bar[0] + vss_bar[1]) / 2)
+    s1.tie(vss_bar)
+    s2.tie(vss_bar)
+    s3.tie(vss_bar)
+    s4.tie(vss_bar)
+    s5.tie(vss_bar)
+    s6.tie(vss_bar)
+    pdrv.tie(vss_bar)
+    ndrv.tie(vss_bar)
 
     # Write the cell
     out.parent.mkdir(parents=True, exist_ok=True)
     (x0, y0), (x1, y1) = d.write(str(out), "neva_core")
-    print(f"neva_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(d.shapes)} shapes, written to {out}")
+    print(f"neva_core: {x1 - x0:.1f} x {y1 - y0:.1f} um ({(x1 - x0) * (y1 - y0):.0f} um2), "
+          f"{len(d.shapes)} shapes, written to {out}")
 
 
 if __name__ == "__main__":
