@@ -36,11 +36,11 @@ XC2 n2 PH2 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 * A midpoint has no DC path but the dielectric leakage of its two equal MIMs, which splits the pair evenly.
 * Its charge is that of power-up, with every plate at 0 V. A balance pfet was tried and removed, because the
 * pair's voltage reverses in the first cycles of start-up and forward-biases either pfet's drain into its well.
-XC3T n3 mid3 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
+XC3T n3 mid3 sky130_fd_pr__cap_mim_m3_2 w=37.2 l=37.2
 XC3B mid3 PH1 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
-XC4T n4 mid4 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
+XC4T n4 mid4 sky130_fd_pr__cap_mim_m3_2 w=37.2 l=37.2
 XC4B mid4 PH2 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
-XC5T n5 mid5 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
+XC5T n5 mid5 sky130_fd_pr__cap_mim_m3_2 w=37.2 l=37.2
 XC5B mid5 PH1 sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2
 
 .ends neva_ladder

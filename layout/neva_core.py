@@ -27,6 +27,7 @@ PAIR_FINGER = 4.0  # each bulk device is two 4 um fingers, 8 um in the schematic
 
 # Flyer units
 # LVS compares MIM area after parallel merging, so a 37.2 um square flyer is drawn as two 26.3 um units.
+# A series pair is stacked, cap_mim_m3_2 over cap_mim_m3_1, so its midpoint is the met4 plate between them.
 UNIT = 26.3
 RIM = 0.14
 PLATE = UNIT + 2 * RIM
@@ -34,30 +35,25 @@ GAP = 1.3  # keeps a neighbour's plate 1.44 um from the capm, over Magic's 1.34 
 PITCH = PLATE + GAP
 STRIP = 2.5
 TAB = 3.0
-FLYERS = [  # (name, top plate, bottom plate, row, column, strap centre from the plate's left edge)
-    ("C1", "n1", "PH1", "lower", 0, 23.0),
-    ("C2", "n2", "PH2", "upper", 0, 10.0),
-    ("C3T", "n3", "mid3", "lower", 1, PLATE / 2),
-    ("C3T", "n3", "mid3", "lower", 2, PLATE / 2),
-    ("C3B", "mid3", "PH1", "lower", 3, PLATE / 2),
-    ("C3B", "mid3", "PH1", "lower", 4, PLATE / 2),
-    ("C4B", "mid4", "PH2", "upper", 1, PLATE / 2),
-    ("C4B", "mid4", "PH2", "upper", 2, PLATE / 2),
-    ("C4T", "n4", "mid4", "upper", 3, PLATE / 2),
-    ("C4T", "n4", "mid4", "upper", 4, PLATE / 2),
-    ("C5B", "mid5", "PH1", "lower", 5, PLATE / 2),
-    ("C5B", "mid5", "PH1", "lower", 6, PLATE / 2),
-    ("C5T", "n5", "mid5", "upper", 5, PLATE / 2),
-    ("C5T", "n5", "mid5", "upper", 6, PLATE / 2),
+FLYERS = [  # (top node, midpoint, bottom plate, row, column, strap centre from the plate's left edge)
+    ("n1", "", "PH1", "lower", 0, 23.0),
+    ("n2", "", "PH2", "upper", 0, 10.0),
+    ("n3", "mid3", "PH1", "lower", 1, PLATE / 2),
+    ("n3", "mid3", "PH1", "lower", 2, PLATE / 2),
+    ("n4", "mid4", "PH2", "upper", 1, PLATE / 2),
+    ("n4", "mid4", "PH2", "upper", 2, 5.0),
+    ("n5", "mid5", "PH1", "lower", 3, PLATE / 2),
+    ("n5", "mid5", "PH1", "lower", 4, PLATE / 2),
 ]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "hvi": (75, 20),
-    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvntm": (125, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "hvi": (75, 20), "capm": (89, 44), "cap2m": (97, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvntm": (125, 20),
 }
 LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+NODE_BAR = 1.2
 
 # Cut size, spacing and metal enclosures
 CUTS = {
@@ -65,8 +61,9 @@ CUTS = {
     "via1": (0.15, 0.17, 0.085, 0.085),
     "via2": (0.20, 0.20, 0.085, 0.09),
     "via3": (0.20, 0.20, 0.09, 0.09),
+    "via4": (0.80, 0.80, 0.19, 0.31),
 }
-VIAS = ("via1", "via2", "via3")
+VIAS = ("via1", "via2", "via3", "via4")
 
 TRACK_WIDTH = 0.6
 TRACK_PITCH = 0.75
@@ -305,10 +302,9 @@ def draw(out):
     d = Drawing()
 
     # Set the heights, bottom to top
-    lower_mid = (0.0, 0.8)
-    lower_y0 = 1.3
+    lower_y0 = 0.0
     lower_y1 = lower_y0 + PLATE
-    lower_node = (lower_y1 + 1.25, lower_y1 + 2.05)
+    lower_node = (lower_y1 + 1.25, lower_y1 + 1.25 + NODE_BAR)
     rail_y = {"PH1": (lower_node[1] + 0.3, lower_node[1] + 0.3 + RAIL)}
     vdd_bar = (rail_y["PH1"][1] + 0.3, rail_y["PH1"][1] + 0.3 + BAR)
     band_y0 = vdd_bar[1] + 0.3
@@ -323,21 +319,19 @@ def draw(out):
                  ring_nets={"n": "VDD", "p": "VSS"})
     ndrv = Block(d, "n", DRIVER_NMOS, ["VSS", "d1", "P1", "PH1", "d2", "P2", "PH2"], pdrv.box[2] + 4.07, driver_y0,
                  ring_nets={"p": "VSS"})
-    s4 = stage(d, 4, 76.0, stage_y0)
-    s5 = stage(d, 5, 133.5, stage_y0)
-    s6 = stage(d, 6, 162.0, stage_y0)
+    s4 = stage(d, 4, 66.0, stage_y0)
+    s5 = stage(d, 5, 80.0, stage_y0)
+    s6 = stage(d, 6, 100.0, stage_y0)
     stages = [s1, s2, s3, s4, s5, s6]
     blocks = stages + [pdrv, ndrv]
     band_y1 = max(block.box[3] for block in blocks)
     vss_bar = (band_y1 + 0.3, band_y1 + 0.3 + BAR)
     rail_y["PH2"] = (vss_bar[1] + 0.3, vss_bar[1] + 0.3 + RAIL)
-    upper_node = (rail_y["PH2"][1] + 0.3, rail_y["PH2"][1] + 1.1)
-    upper_y0 = upper_node[1] + 1.2
+    upper_node = (rail_y["PH2"][1] + 0.3, rail_y["PH2"][1] + 0.3 + NODE_BAR)
+    upper_y0 = upper_node[1] + 1.25
     upper_y1 = upper_y0 + PLATE
-    upper_mid = (upper_y1 + 0.5, upper_y1 + 1.3)
     rows = {"lower": (lower_y0, lower_y1), "upper": (upper_y0, upper_y1)}
     node_y = {"lower": lower_node, "upper": upper_node}
-    mid_y = {"lower": lower_mid, "upper": upper_mid}
 
     # Cover the drivers with one thick-oxide marker
     d.rect("hvi", pdrv.box[0] - 0.3, min(pdrv.box[1], ndrv.box[1]) - 0.3, ndrv.box[2] + 0.3,
@@ -353,23 +347,36 @@ def draw(out):
     for net in ("P1", "P2"):
         d.label("met2", net, pdrv.box[2] + 1.9, ndrv.track_y[net])
 
-    # Draw the flyer units with met4 strips on their top plates
-    # A full met4 plate would be read as wiring capacitance through the top plate, which screens it in silicon.
+    # Draw the flyer units with strips on their top plates
+    # A full top plate would be read as wiring capacitance through the dielectric, which the plate screens in silicon.
     strips = {}
-    for name, top, bottom, row, column, strap in FLYERS:
+    for top, mid, bottom, row, column, strap in FLYERS:
         x = column * PITCH + RIM
         y0, y1 = rows[row]
         d.rect("capm", x, y0 + RIM, x + UNIT, y1 - RIM)
         for center in (x + UNIT / 4, x + 3 * UNIT / 4):
             d.cuts("via3", center - STRIP / 2, y0 + RIM, center + STRIP / 2, y1 - RIM, pitch=0.8)
-            d.rect("met4", center - STRIP / 2, y0 + RIM + 0.1, center + STRIP / 2, y1 - RIM - 0.1)
-            strips.setdefault(top, []).append((center, row))
+            if not mid:
+                d.rect("met4", center - STRIP / 2, y0 + RIM + 0.1, center + STRIP / 2, y1 - RIM - 0.1)
+                strips.setdefault(top, []).append((center, row, "met4"))
+        if not mid:
+            continue
 
-    # Merge the bottom plates of neighbouring units on one net
+        # Stack the upper MIM, its contacts clear of the lower MIM's
+        d.rect("cap2m", x, y0 + RIM, x + UNIT, y1 - RIM)
+        for center in (x + UNIT / 4 + 3.5, x + 3 * UNIT / 4 + 3.5):
+            d.cuts("via4", center - STRIP / 2, y0 + RIM + 0.1, center + STRIP / 2, y1 - RIM - 0.1, pitch=1.6,
+                   margins=(0.85, 0.5))
+            d.rect("met5", center - STRIP / 2, y0 + RIM + 0.1, center + STRIP / 2, y1 - RIM - 0.1)
+            strips.setdefault(top, []).append((center, row, "met5"))
+
+    # Merge the plates of neighbouring units on one net
     plates = {}
-    for name, top, bottom, row, column, strap in FLYERS:
-        plates.setdefault((row, bottom), []).append(column)
-    for (row, bottom), columns in plates.items():
+    for top, mid, bottom, row, column, strap in FLYERS:
+        plates.setdefault((row, "met3", bottom), []).append(column)
+        if mid:
+            plates.setdefault((row, "met4", mid), []).append(column)
+    for (row, layer, net), columns in plates.items():
         y0, y1 = rows[row]
         runs = [[columns[0]]]
         for column in columns[1:]:
@@ -378,56 +385,37 @@ def draw(out):
             else:
                 runs.append([column])
         for run in runs:
-            d.rect("met3", run[0] * PITCH, y0, run[-1] * PITCH + PLATE, y1)
+            d.rect(layer, run[0] * PITCH, y0, run[-1] * PITCH + PLATE, y1)
 
-    # Strap rail plates to their rails across the inner edge
+    # Strap the bottom plates to their rails across the inner edge
     taps = {}
-    for name, top, bottom, row, column, strap in FLYERS:
+    for top, mid, bottom, row, column, strap in FLYERS:
         y0, y1 = rows[row]
         center = column * PITCH + strap
-        if bottom in rail_y:
-            low, high = rail_y[bottom]
-            edge = y1 if row == "lower" else y0
-            d.rect("met3", center - TAB / 2, min(edge, low), center + TAB / 2, max(edge, high))
-            d.cuts("via2", center - TAB / 2, low, center + TAB / 2, high)
-            taps.setdefault(bottom, []).append(center)
+        low, high = rail_y[bottom]
+        edge = y1 if row == "lower" else y0
+        d.rect("met3", center - TAB / 2, min(edge, low), center + TAB / 2, max(edge, high))
+        d.cuts("via2", center - TAB / 2, low, center + TAB / 2, high)
+        taps.setdefault(bottom, []).append(center)
 
-        # Tab midpoint plates out to the midpoint bar on the outer edge
-        else:
-            low, high = mid_y[row]
-            edge = y0 if row == "lower" else y1
-            d.rect("met3", center - TAB / 2, min(edge, low), center + TAB / 2, max(edge, high))
-            d.cuts("via3", center - TAB / 2, low, center + TAB / 2, high)
-            taps.setdefault((bottom, row), []).append(center)
-
-    # Extend the top-plate strips to their bars
+    # Extend the top-plate strips to the node bars
     for net, places in strips.items():
-        for center, row in places:
+        for center, row, layer in places:
             y0, y1 = rows[row]
-            inward = not net.startswith("mid")
-            if (row == "lower") == inward:
-                d.rect("met4", center - STRIP / 2, y1 - RIM - 0.1, center + STRIP / 2,
-                       (node_y if inward else mid_y)[row][1])
-            else:
-                d.rect("met4", center - STRIP / 2, (node_y if inward else mid_y)[row][0], center + STRIP / 2,
-                       y0 + RIM + 0.1)
-            if not inward:
-                taps.setdefault((net, row), []).append(center)
-
-    # Run the midpoint bars, joining mid5 across the rows at the right edge
-    right = 7 * PITCH - GAP
-    for key, xs in taps.items():
-        if key in rail_y:
-            continue
-        net, row = key
-        low, high = mid_y[row]
-        end = right + 1.3 if net == "mid5" else max(xs) + TAB / 2
-        d.rect("met4", min(xs) - TAB / 2, low, end, high)
-    d.rect("met4", right + 0.5, lower_mid[0], right + 1.3, upper_mid[1])
+            low, high = node_y[row]
+            if layer == "met4":
+                d.rect("met4", center - STRIP / 2, min(low, y1 - RIM - 0.1), center + STRIP / 2,
+                       max(high, y0 + RIM + 0.1))
+                continue
+            pad = (low - 0.2, high + 0.2)
+            d.rect("met5", center - STRIP / 2, min(pad[0], y1 - RIM - 0.1), center + STRIP / 2,
+                   max(pad[1], y0 + RIM + 0.1))
+            d.rect("met5", center - 1.51, pad[0], center + 1.51, pad[1])
+            d.cuts("via4", center - 1.51, pad[0], center + 1.51, pad[1], pitch=1.6, margins=(0.31, 0.31))
 
     # Drop the stage nodes to the node bars
-    node_row = {"n1": "lower", "n2": "upper", "n3": "lower", "n4": "upper", "n5": "upper"}
-    reach = {net: [center - STRIP / 2 for center, _ in strips[net]] + [center + STRIP / 2 for center, _ in strips[net]]
+    node_row = {"n1": "lower", "n2": "upper", "n3": "lower", "n4": "upper", "n5": "lower"}
+    reach = {net: [center - 1.51 for center, _, _ in strips[net]] + [center + 1.51 for center, _, _ in strips[net]]
              for net in node_row}
     for block in stages:
         for net, x in ((block.low, block.low_x), (block.high, block.high_x)):

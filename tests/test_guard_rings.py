@@ -104,7 +104,7 @@ def test_an_untied_stage_ring_is_found(tmp_path):
     print(f"with stage 4 untied: {len(untied)} of {count} rings not tied, at {untied}")
     assert count == 8
     assert len(untied) == 1
-    assert 70 < untied[0].center().x < 90
+    assert 63 < untied[0].center().x < 76
 
 
 def test_a_missing_layout_fails(tmp_path):
