@@ -33,6 +33,8 @@ XC2 n2 PH2 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
 * flyers of stages 3 to 5, series pairs of 2.8 pF
 * One MIM would see 5.1 to 7.3 V here at ff near 8.3 V, so each pair splits it with bottom plates downward.
+* The upper MIM is a cap_mim_m3_2 stacked on the lower one, so the midpoint is the met4 plate between them and
+* has no bottom plate of its own to the substrate.
 * A midpoint has no DC path but the dielectric leakage of its two equal MIMs, which splits the pair evenly.
 * Its charge is that of power-up, with every plate at 0 V. A balance pfet was tried and removed, because the
 * pair's voltage reverses in the first cycles of start-up and forward-biases either pfet's drain into its well.

@@ -5,11 +5,12 @@ import os
 from pathlib import Path
 
 import klayout.lay as lay
+from PIL import Image
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--gds", type=Path, default=Path("build/gds/neva_core.gds"))
 parser.add_argument("--out", type=Path, default=Path("doc/neva_core.png"))
-parser.add_argument("--width", type=int, default=1600)
+parser.add_argument("--width", type=int, default=800)
 args = parser.parse_args()
 
 if not args.gds.exists():
@@ -31,4 +32,7 @@ print(f"rendering {args.gds} ({box.width():.1f} x {box.height():.1f} um) at {arg
 
 args.out.parent.mkdir(parents=True, exist_ok=True)
 view.save_image(str(args.out), args.width, height)
+
+# Reduce to a small palette to keep the committed picture small
+Image.open(args.out).convert("RGB").quantize(colors=32).save(args.out, optimize=True)
 print(f"wrote {args.out}, {args.out.stat().st_size / 1024:.0f} kB")

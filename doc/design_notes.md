@@ -308,3 +308,46 @@ These were read from the records of the runs named, on the extracted core unless
 - Reversed taps (trip deck, sample 7 at ss, code 1110, wide triangle): TAP runs 1.13 to 1.36 V over the ramp, and EN
   falls at VOUT 7.706 V and rises at 7.616 V.
 
+
+## Layout: via enclosures in the redrawn core
+
+Three rule failures were met while the core was redrawn in two rows, each mended in the script. The tracks that tie
+a guard ring stopped at the ring's outer edge, so the two via1 cuts there had 0.07 um of met2 at the track end and
+0.065 um across the 0.6 um track. KLayout's m2.5 and Magic's met2.5 want 0.085 um on two opposite sides, so a tied
+track now runs 0.1 um past its ring. The VDD drops stopped 0.3 um short of the VDD bar's far edge and left their
+via2 cuts outside met3 (m3.4). They now reach the far edge. The via4 landing pads of the stacked pairs were 1.44 um
+tall, under the 1.6 um minimum width of met5 (m5.1), and are now 1.6 um.
+
+## Extracted alpha_T stays above 0.035
+
+The redraw brought the extracted alpha_T at tt from 0.057 to 0.052, and stacking the series pairs brought it to
+0.045. The stacked pairs take the excess off stages 3 to 5, whose midpoint had carried the upper MIM's bottom plate
+(32 to 37 fF to VSS, now 2.3 to 3.3 fF). Stages 1 and 2 stay at 0.041 and 0.043, because each node still carries
+about 19 fF of wiring in the extraction at 403a07f: 3.7 to 5.6 fF to VSS, 3.6 fF to the neighbouring node, and
+3.8 to 4.2 fF to each of the two wells it touches. Most of it lies inside the stage blocks, where the two-cut via1
+landings need 0.6 um tracks. The schematic's devices alone give 0.023. The 0.035 goal is not met.
+
+The extractor still counts met4 over met3 through the MIM's top plate where the plate must be whole. The midpoint
+plate of a stacked pair is whole, so each pair reads 123 to 125 fF from its midpoint to its rail, about 4.5 % on
+the lower MIM, which the plate screens in silicon. The met4 and met5 strips on the top plates read 19 to 21 fF on C1
+and C2 and 37 fF on each upper MIM of a pair.
+
+## Efficiency attempts on the drawn core
+
+Each attempt was measured with the same benches: `signoff sim benches/blocks/blocks.toml core_open -j 2 --corner
+tt_3v3_27,ss_3v0_m10,ff_3v6_70,ss_3v0_m10_caplow` and `signoff sim signoff/neva_bias.toml startup` at ss_3v0_m10
+and tt_3v3_27, all on the extracted core after `make layout`. The landed drawing was measured at 34854ef before any
+change.
+
+| drawing | commit | area (um2) | alpha_T, tt | t_7v2 at ss (us) | efficiency at tt (%) | supply energy at tt (nJ) |
+|---|---|---|---|---|---|---|
+| one row of 14 units (landed) | 34854ef | 28,775 | 0.057 | 9.86 | 12.55 | 4.132 |
+| two rows of seven units | f10c07e | 15,746 | 0.052 | 9.87 | 12.83 | 4.040 |
+| stacked pairs, two rows of five and three units | 403a07f | 10,900 | 0.045 | 9.59 | 13.05 | 3.973 |
+
+The supply energy is that of VDD and IBIAS from release to 7.2 V, with 0.518 nJ delivered to the load. The two rows
+shorten every node track to under 10 um beyond its own units and fold the rail devices and bulk pairs into fingers.
+Stacking a series pair, cap_mim_m3_2 over cap_mim_m3_1, puts its midpoint on the met4 plate between the two MIMs and
+removes the bottom plate that the upper MIM had on the midpoint. The kit documents both MIMs for 0 to 5.0 V and as
+identical constructions that may be stacked ("MiM capacitors" in the SkyWater SKY130 PDK documentation, device
+details). Neither attempt reaches 13.5 %, which needs 3.84 nJ at most, and the 14 % stretch row needs 3.70 nJ.
