@@ -351,3 +351,22 @@ Stacking a series pair, cap_mim_m3_2 over cap_mim_m3_1, puts its midpoint on the
 removes the bottom plate that the upper MIM had on the midpoint. The kit documents both MIMs for 0 to 5.0 V and as
 identical constructions that may be stacked ("MiM capacitors" in the SkyWater SKY130 PDK documentation, device
 details). Neither attempt reaches 13.5 %, which needs 3.84 nJ at most, and the 14 % stretch row needs 3.70 nJ.
+
+## Inner nodes of the redrawn core
+
+These were read on the extracted core with the stacked pairs (403a07f).
+- Open-loop start-up (`core_open` at tt, a scratch copy of its deck with the phase rails, stage nodes, wells and
+  midpoints written out over 12 us): PH1 and PH2 undershoot VSS by up to 0.18 V in the first microsecond and
+  0.11 V at the end, and PH2 peaks at 3.31 V. In the last microsecond every stage node swings 3.4 to 3.7 V, and n1
+  dips to 1.58 V for a moment on each PH1 fall before D1 refills it. Each well follows the higher of its two nodes,
+  and no p+ junction rises more than 0.36 V above its well in the first microsecond or 0.17 V at the end. The
+  midpoints sit below the mean of their plates by 0.35 V (mid3), 0.19 V (mid4) and 0.03 V (mid5), and hold that
+  offset within 0.03 V from the first microsecond to the last.
+- Stress (`stress` at tt, ss and ff, `build/stacked_stress`): the worst gate lies in stage 5's bulk pair, gate to
+  bulk at tt and ss (4.51 and 4.26 V) and gate n5 to drain n4 at ff (4.68 V against 4.50 V on the landed drawing).
+  The stage nodes now swing further (n5 by 3.27 V against 3.19 V at tt in `core_open`). The worst MIM is C2 at
+  3.70 V (tt) and 4.04 V (ff), and the upper MIM of the C5 pair at 3.59 V (ss). The midpoints stay within 0.064 V of the mean of their
+  pair, and mid5 keeps the least margin, 1.31 V at ff. After release the worst p+ forward bias is 0.50 and 0.52 V
+  at tt and ss, at the n5 junction of the stage 6 bulk pair, and 0.60 V at ff in the comparator's xpleak6, which
+  read the same 0.598 V on the landed drawing. In the supply ramp it is 0.30 to 0.42 V, at the VDD junction of the
+  stage 1 bulk pair.
