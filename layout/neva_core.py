@@ -41,7 +41,7 @@ FLYERS = [  # (top node, midpoint, bottom plate, row, column, strap centre from 
     ("n3", "mid3", "PH1", "lower", 1, PLATE / 2),
     ("n3", "mid3", "PH1", "lower", 2, PLATE / 2),
     ("n4", "mid4", "PH2", "upper", 1, PLATE / 2),
-    ("n4", "mid4", "PH2", "upper", 2, 5.0),
+    ("n4", "mid4", "PH2", "upper", 2, 5.0),  # clear of the n4 drop of stage 4
     ("n5", "mid5", "PH1", "lower", 3, PLATE / 2),
     ("n5", "mid5", "PH1", "lower", 4, PLATE / 2),
 ]
