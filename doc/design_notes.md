@@ -353,9 +353,9 @@ identical constructions that may be stacked ("MiM capacitors" in the SkyWater SK
 details). Neither attempt reaches 13.5 %, which needs 3.84 nJ at most, and the 14 % stretch row needs 3.70 nJ.
 
 The stacked drawing is kept. At 403a07f it is clean in Magic's and KLayout's DRC, matched by netgen, and meets
-core_loaded_output at every corner (10.22 V at ss, at least 8.6 V). On `stress` at tt, ss and ff it meets
-gate_oxide (4.68 V at ff, at most 5.5 V), flyer_voltage (4.04 V at most, at most 5.0 V), midpoint_margin (1.31 V at
-least, at least 1.0 V) and both well rows, and `startup` at ss reaches 7.2 V in 9.59 us (at most 15 us).
+core_loaded_output at every corner (worst 10.22 V at ss against the 8.6 V limit). On `stress` at tt, ss and ff it
+meets gate_oxide (4.68 V at ff), flyer_voltage (worst 4.04 V), midpoint_margin (least 1.31 V) and both well rows,
+and `startup` at ss reaches 7.2 V in 9.59 us.
 
 ## Inner nodes of the redrawn core
 
