@@ -375,3 +375,10 @@ These were read on the extracted core with the stacked pairs (403a07f).
   at tt and ss, at the n5 junction of the stage 6 bulk pair, and 0.60 V at ff in the comparator's xpleak6, which
   read the same 0.598 V on the landed drawing. In the supply ramp it is 0.30 to 0.42 V, at the VDD junction of the
   stage 1 bulk pair.
+- Start-up (`startup` at tt, a scratch copy of its deck with EN, TAP, the phase rails and some stage nodes, wells
+  and midpoints written out to 64 us): in power-down EN stays below 0.17 V and TAP is parked at 1.19 V. EN rises
+  0.12 us after release and stays high until 60.71 us, and the first regulation burst runs from 62.47 to 62.63 us.
+  TAP's ratio to VOUT falls from 0.219 at 52.5 us to 0.150 by 58 us and holds there. After release PH1 undershoots
+  to -0.16 V and PH2 to -0.25 V, and both peak at 3.30 to 3.31 V. The wells of stages 1 and 6 keep every p+
+  junction within 0.25 V of forward bias at the bench's 1 ns steps, and mid3 and mid5 stay within 0.045 V of the
+  mean of their plates.
