@@ -369,12 +369,12 @@ These were read on the extracted core with the stacked pairs (403a07f).
   offset within 0.03 V from the first microsecond to the last.
 - Stress (`stress` at tt, ss and ff, `build/stacked_stress`): the worst gate lies in stage 5's bulk pair, gate to
   bulk at tt and ss (4.51 and 4.26 V) and gate n5 to drain n4 at ff (4.68 V against 4.50 V on the landed drawing).
-  The stage nodes now swing further (n5 by 3.27 V against 3.19 V at tt in `core_open`). The worst MIM is C2 at
-  3.70 V (tt) and 4.04 V (ff), and the upper MIM of the C5 pair at 3.59 V (ss). The midpoints stay within 0.064 V
-  of the mean of their pair, and mid5 keeps the least margin, 1.31 V at ff. After release the worst p+ forward bias is 0.50 and 0.52 V
-  at tt and ss, at the n5 junction of the stage 6 bulk pair, and 0.60 V at ff in the comparator's xpleak6, which
-  read the same 0.598 V on the landed drawing. In the supply ramp it is 0.30 to 0.42 V, at the VDD junction of the
-  stage 1 bulk pair.
+  The stage nodes now swing further (n5 by 3.27 V against 3.19 V at tt in `core_open`). The worst MIM is C2 at 3.70
+  V (tt) and 4.04 V (ff), and the upper MIM of the C5 pair at 3.59 V (ss). The midpoints stay within 0.064 V of the
+  mean of their pair, and mid5 keeps the least margin, 1.31 V at ff. After release the worst p+ forward bias is 0.50
+  and 0.52 V at tt and ss, at the n5 junction of the stage 6 bulk pair, and 0.60 V at ff in the comparator's
+  xpleak6, which read the same 0.598 V on the landed drawing. In the supply ramp it is 0.30 to 0.42 V, at the VDD
+  junction of the stage 1 bulk pair.
 - Start-up (`startup` at tt, a scratch copy of its deck with EN, TAP, the phase rails and some stage nodes, wells
   and midpoints written out to 64 us): in power-down EN stays below 0.17 V and TAP is parked at 1.19 V. EN rises
   0.12 us after release and stays high until 60.71 us, and the first regulation burst runs from 62.47 to 62.63 us.
