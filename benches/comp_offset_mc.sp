@@ -20,7 +20,8 @@ Vfb vfb_source 0 pwl(0 {vref-0.02} 1u {vref-0.02} 5u {vref+0.02} 9u {vref-0.02})
 Rfb vfb_source vfb 10k
 
 * comparator loaded by the clock generator's input with CLK low
-Xcmp vfb vref ibias pd en vdd 0 neva_comp
+* With no divider here, PD also drives the park gate
+Xcmp vfb vref ibias pd pd en vdd 0 neva_comp
 Vclk clk 0 dc 0
 Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 

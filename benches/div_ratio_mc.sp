@@ -21,8 +21,8 @@ XMbias_reference bias_gate bias_gate bias_reference bias_reference sky130_fd_pr_
 Vbias_supply bias_supply 0 dc {vdd}
 XMbias_out ibias bias_gate bias_supply bias_supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Xdiv vout tap pd trim3 trim2 trim1 trim0 vdd 0 neva_divider
-Xcmp tap vref ibias pd en vdd 0 neva_comp
+Xdiv vout tap pd park trim3 trim2 trim1 trim0 vdd 0 neva_divider
+Xcmp tap vref ibias pd park en vdd 0 neva_comp
 
 .tran 10n 200n
 .save v(tap)

@@ -9,11 +9,11 @@ NEVA-BIAS power-down current
 .include $ROOT/benches/lib/macro_sources.spice
 
 .tran 10n 30u
-.save v(vout) v(vdd) i(vsupply) i(vbias_supply)
+.save v(vout) v(vdd) i(vsupply) i(vbias_supply) i(vref)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata pd.txt v(vout) v(vdd) i(vsupply) i(vbias_supply)
+wrdata pd.txt v(vout) v(vdd) i(vsupply) i(vbias_supply) i(vref)
 .endc
 .end

@@ -15,6 +15,7 @@ Vtrim1 trim1 0 dc 0
 Vtrim0 trim0 0 dc 0
 Vref vref_source 0 pwl(0 0 1u {vref})
 Rref vref_source vref 10k
+Cref_pin vref 0 100f
 Vbias_reference bias_reference 0 pwl(0 0 1u {vdd})
 Ibias_reference bias_gate 0 pwl(0 0 1u 2u)
 XMbias_reference bias_gate bias_gate bias_reference bias_reference sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,14 +27,14 @@ Vout vout_source 0 pwl(0 0 {t_release} 0 {t_release+8u} 8.5 {t_release+9u} 8.3)
 Rout vout_source vout 1k
 Cload vout 0 20p
 
-Xdiv vout tap pd trim3 trim2 trim1 trim0 vdd 0 neva_divider
-Xcmp tap vref ibias pd en vdd 0 neva_comp
+Xdiv vout tap pd park trim3 trim2 trim1 trim0 vdd 0 neva_divider
+Xcmp tap vref ibias pd park en vdd 0 neva_comp
 Vclk clk 0 dc 0
 Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 
 .options method=gear
 .tran 5n 80u 0 20n
-.save v(vout) v(tap) v(en) v(xdiv.t00) v(xdiv.n1_0) v(xdiv.n3_0) v(xdiv.cmid) v(xdiv.foot)
+.save v(vout) v(tap) v(en) v(vref) v(xdiv.t00) v(xdiv.n1_0) v(xdiv.n3_0) v(xdiv.cmid) v(xdiv.foot)
 
 * enable after the long power-down
 .meas tran tap_release_v find v(tap) at={t_release+100n}
@@ -52,6 +53,21 @@ Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 .meas tran tap_after_leave find v(tap) at={t_leave+100n}
 .meas tran tap_settled find v(tap) at=79.9u
 .meas tran tap_release_err_pct param='100*(tap_after_leave-tap_settled)/tap_settled'
+
+* VREF's largest move from its level just before each edge, over the next 500 ns
+.meas tran vref_level_1 find v(vref) at={t_release-10n}
+.meas tran vref_high_1 max v(vref) from={t_release} to={t_release+500n}
+.meas tran vref_low_1 min v(vref) from={t_release} to={t_release+500n}
+.meas tran vref_level_2 find v(vref) at={t_enter-10n}
+.meas tran vref_high_2 max v(vref) from={t_enter} to={t_enter+500n}
+.meas tran vref_low_2 min v(vref) from={t_enter} to={t_enter+500n}
+.meas tran vref_level_3 find v(vref) at={t_leave-10n}
+.meas tran vref_high_3 max v(vref) from={t_leave} to={t_leave+500n}
+.meas tran vref_low_3 min v(vref) from={t_leave} to={t_leave+500n}
+.meas tran vref_step_long_mv param='1000*max(vref_high_1-vref_level_1,vref_level_1-vref_low_1)'
+.meas tran vref_step_enter_mv param='1000*max(vref_high_2-vref_level_2,vref_level_2-vref_low_2)'
+.meas tran vref_step_leave_mv param='1000*max(vref_high_3-vref_level_3,vref_level_3-vref_low_3)'
+.meas tran vref_step_mv param='max(vref_step_long_mv,max(vref_step_enter_mv,vref_step_leave_mv))'
 
 * largest voltage on one MIM of the capacitive divider
 .meas tran mim_upper_peak max par('abs(v(vout)-v(xdiv.cmid))')

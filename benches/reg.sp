@@ -6,11 +6,11 @@ NEVA-BIAS regulation at code 1000
 
 .options method=gear
 .tran 1n 45u
-.save v(vout) v(vdd) i(vsupply) i(vbias_supply) v(xdut.en) v(xdut.tap)
+.save v(vout) v(vdd) i(vsupply) i(vbias_supply) i(vref) v(xdut.en) v(xdut.tap)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata reg.txt v(vout) v(vdd) i(vsupply) i(vbias_supply) v(xdut.en) v(xdut.tap)
+wrdata reg.txt v(vout) v(vdd) i(vsupply) i(vbias_supply) i(vref) v(xdut.en) v(xdut.tap)
 .endc
 .end

@@ -18,6 +18,9 @@ LEVELS = ("neva_core", "neva_bias")
 RELEASE = 2e-6
 RECORD = "stress_forward.txt"
 
+# Inner nodes of the comparator's VREF power-down stack
+STACK = ("xdut.xcmp.vrefpda", "xdut.xcmp.vrefpdb", "xdut.xcmp.vrefpdc")
+
 # Code 1111 runs the ladder at its highest output; the drop to 0000 makes an idle gap of several microseconds
 # before the next burst, whose first edge meets the widest stage gap.
 SEQUENCE = """
@@ -97,6 +100,9 @@ def main():
 
     # Build and run the deck
     nodes = sorted({node for _, a, b in pairs for node in (a, b) if node != "0"})
+    missing = [node for node in STACK if node not in nodes]
+    if missing:
+        raise MeasureError(f"the VREF stack node {missing[0]} is not in the netlist")
     deck = "\n".join([
         "NEVA-BIAS oxide, flyer and well stress",
         f".include {corner.header}",
@@ -105,7 +111,7 @@ def main():
         SEQUENCE.format(sources=sources_for(args.clock_period), release=f"{RELEASE:g}", tran=tran),
         ".save " + " ".join(f"v({node})" for node in nodes),
         ".save " + " ".join(stress.current_vector(name) for name in charged),
-        stress.control(pairs, midpoints, junctions, charged, f"{RELEASE:g}", RECORD),
+        stress.control(pairs, midpoints, junctions, charged, f"{RELEASE:g}", RECORD, rails=STACK),
         ".end",
     ])
     output = run(deck, "stress", corner.folder)
@@ -114,6 +120,14 @@ def main():
     peaks = stress.parse(output, "stress", [name for name, _, _ in pairs], 1)
     (gate_name, gate), (mim_name, mim) = stress.device_peaks(peaks)
     print(f"stress: worst gate {gate_name} at {gate:.3f} V, worst MIM {mim_name} at {mim:.3f} V")
+
+    # VREF stack's inner nodes against the rails
+    rails = stress.parse(output, "rail", list(STACK), 2)
+    for node in STACK:
+        above, below = rails[node]
+        print(f"stress: {node} peaks {above:.3f} V above VDD and {below:.3f} V below VSS")
+    rail_name, rail = stress.past_rails(rails)
+    print(f"stress: {rail_name} goes furthest, {rail:.3f} V past a rail, negative when inside")
 
     # Midpoints over the whole run
     pair_values = stress.parse(output, "midpoint", list(midpoints), 3)
@@ -141,6 +155,7 @@ def main():
     print(f"vmim_max_v = {mim:.6g}")
     print(f"midpoint_offset_max_v = {offset:.6g}")
     print(f"midpoint_margin_v = {margins[margin_name]:.6g}")
+    print(f"vref_stack_past_rail_v = {rail:.6g}")
     print(f"well_fwd_max_v = {edge:.6g}")
     print(f"well_fwd_ramp_v = {ramp:.6g}")
     print(f"well_qfwd_edge_fc = {charge * 1e15:.6g}")

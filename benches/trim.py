@@ -32,12 +32,12 @@ DECK = """NEVA-BIAS production trim reading, code {code:04b}, {vdd:g} V, {temp:g
 
 .options method=gear
 .tran 1n {stop}
-.save v(vout) v(vdd) i(vsupply) i(vbias_supply) v(xdut.en)
+.save v(vout) v(vdd) i(vsupply) i(vbias_supply) i(vref) v(xdut.en)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {record} v(vout) v(vdd) i(vsupply) i(vbias_supply) v(xdut.en)
+wrdata {record} v(vout) v(vdd) i(vsupply) i(vbias_supply) i(vref) v(xdut.en)
 .endc
 .end
 """

@@ -65,8 +65,8 @@ Vout vout_source 0 pwl(0 {low} {hold} {low} {top} {high} {end} {low})
 Rout vout_source vout 100
 
 * divider and comparator, the comparator loaded by the clock generator with CLK low
-Xdiv vout tap pd trim3 trim2 trim1 trim0 vdd 0 neva_divider
-Xcmp tap vref ibias pd en vdd 0 neva_comp
+Xdiv vout tap pd park trim3 trim2 trim1 trim0 vdd 0 neva_divider
+Xcmp tap vref ibias pd park en vdd 0 neva_comp
 Vclk clk 0 dc 0
 Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 

@@ -1,25 +1,38 @@
 * NEVA-BIAS regulation comparator
 
-.subckt neva_comp VFB VREF IBIAS PD EN VDD VSS
+.subckt neva_comp VFB VREF IBIAS PD PARK EN VDD VSS
 
 * power-down complement
 XNPDB PDB PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPPDB PDB PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* park the input at VREF in power-down
-* The divider opens its mux in power-down, so the input gates hold VREF and put no charge on the string at release.
-XNPARK VFB PD VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, only holds the 0.28 pF input
-XPPARK VFB PDB VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Feed the input pair's reference side through an RC filter. A step of the input pair's tail, as TAP jumps at
+* release or the bias starts or stops, then moves VREFI and reaches the pin only as a spread current; joined
+* directly, it moved the pin by 35 to 65 mV.
+XRVREF VREF VREFI VSS sky130_fd_pr__res_xhigh_po w=0.35 l=13.5 $ 100 kOhm, 0.22 us with CVREF
+XCVREF VREFI VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+
+* park the input at VREFI in power-down
+* PARK comes from the divider and rises only once its mux is open, and falls at release before the foot and the mux
+* move, so TAP is never joined to VREF while the mux conducts.
+XNPARKB PARKB PARK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPPARKB PARKB PARK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPARK VFB PARK VREFI VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, only holds the 0.28 pF input
+XPPARK VFB PARKB VREFI VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pull an open VREF pin low, so the comparator then reads the output as high and holds the pump off instead of
-* regulating to a floating reference. In power-down the stack clears the pin and the parked input; when running,
-* the sink costs 0.5 mV across the 10 kOhm source, which trim removes.
-* Only the bottom device of the power-down stack switches. The upper two are always on, so the inner nodes sit
-* at VREF while the stack is off; with PD on every gate they floated and the gate charge kicked them to 8.1 V at
-* power-down entry, 4.9 V across a gate.
-XNVREFPDA VREF VDD VREFPDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three 0.42/20 in series, 1.2 to 1.5 uA from the pin, only in power-down
-XNVREFPDB VREFPDA VDD VREFPDB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNVREFPDC VREFPDB PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* regulating to a floating reference. When running, the sink costs 0.5 mV across the 10 kOhm source, which trim
+* removes. In power-down the stack takes an open pin to 0.66 to 0.84 V in 50 us with at most 0.1 uA, and the running sink
+* takes it the rest of the way after release.
+* The stack's gates sit on VREFI, at the pin's level with no current, which keeps them weak and holds the inner
+* nodes between VREF and VSS with the stack off. The filter then takes their kick as the inner nodes fall at entry.
+* Only the short device at the VSS end switches, which keeps its channel charge small.
+XNVREFPDA VREF VREFI VREFPDA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three 0.42/20 with the gate at the pin's level, 30 to 60 nA from the pin
+XNVREFPDB VREFPDA VREFI VREFPDB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNVREFPDC VREFPDB VREFI VREFPDC VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNVREFPDSW VREFPDC PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* running sink
 XNVREFSINKA VREF NBIAS VREFSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two 0.42/15 in series, about 50 nA like the hysteresis sink
 XNVREFSINKB VREFSINK NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -41,7 +54,7 @@ XPBIASPARK PBIAS PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 * input stage
 XPTAIL TAIL PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ 4 uA, eight fingers of the diode
 XPINFB MIRROR VFB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 96 um2, the offset row at 40 samples left no margin at 48; own well at the tail
-XPINREF FIRST VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XPINREF FIRST VREFI TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 XNLOADA MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and strongly inverted, 0.9 mV of offset
 XNLOADB FIRST MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -99,6 +112,7 @@ XNENB EN NOBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0
 
 * estimated wire load
 Cw_PDB PDB VSS 3f
+Cw_PARKB PARKB VSS 1f
 Cw_NBIAS NBIAS VSS 5f
 Cw_PBIAS PBIAS VSS 5f
 Cw_TAIL TAIL VSS 3f
@@ -113,6 +127,7 @@ Cw_RUNB RUNB VSS 2f
 Cw_RUNR RUNR VSS 1f
 Cw_VREFPDA VREFPDA VSS 1f
 Cw_VREFPDB VREFPDB VSS 1f
+Cw_VREFPDC VREFPDC VSS 1f
 Cw_VREFSINK VREFSINK VSS 1f
 Cw_SCHN SCHN VSS 1f
 Cw_SCHP SCHP VSS 1f

@@ -1,6 +1,6 @@
 * NEVA-BIAS output divider
 
-.subckt neva_divider VOUT TAP PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt neva_divider VOUT TAP PD PARK TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
 * string above the tap section, split for its distributed capacitance
 XRTOP1 VOUT S1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=228.2 $ 6.76 MOhm above T00 in four pieces
@@ -40,8 +40,10 @@ XCBOTA T00 FOOT sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10 $ 8.19 pF in all, bet
 XCBOTB T00 FOOT sky130_fd_pr__cap_mim_m3_1 w=45.10 l=45.10
 
 * foot switch and power-down foot clamp
-XNFOOT FOOT PDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kOhm, below 0.1 step at 1 uA
-XPCLAMP FOOT PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the taps near VDD in power-down
+* The clamp is long, so the foot rises over about 2 us at entry. A fast step of the foot reached VOUT through C_top
+* as a 0.18 V jump, while a slow one is lost in the decay of VOUT through the load and the string.
+XNFOOT FOOT FOOTON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 kOhm, below 0.1 step at 1 uA
+XPCLAMP FOOT FOOTON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the taps near VDD in power-down
 
 * power-down and trim complements
 XNPDB PDB PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -57,23 +59,25 @@ XPTRIM3B TRIM3B TRIM3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 
 * Tap mux, a binary tree of NMOS pass devices. A PMOS in a VDD well would forward-bias its drain here,
 * because the taps sit up to 0.7 V above VDD in power-down; the 1.2 V signal needs no PMOS.
-* select between tap pairs (TRIM0)
-XMUX1_0 T00 TRIM0B N1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_1 T01 TRIM0 N1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_2 T02 TRIM0B N1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_3 T03 TRIM0 N1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_4 T04 TRIM0B N1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_5 T05 TRIM0 N1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_6 T06 TRIM0B N1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_7 T07 TRIM0 N1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_8 T08 TRIM0B N1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_9 T09 TRIM0 N1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_10 T10 TRIM0B N1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_11 T11 TRIM0 N1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_12 T12 TRIM0B N1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_13 T13 TRIM0 N1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_14 T14 TRIM0B N1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUX1_15 T15 TRIM0 N1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* select between tap pairs, opened in power-down
+* The first level opens with the last, so the inner mux nodes keep their running level through power-down. Left on
+* the taps, they charged to VDD less a threshold and lifted TAP to 1.7 V as the mux closed at release.
+XMUX1_0 T00 SEL0LOW N1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_1 T01 SEL0HIGH N1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_2 T02 SEL0LOW N1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_3 T03 SEL0HIGH N1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_4 T04 SEL0LOW N1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_5 T05 SEL0HIGH N1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_6 T06 SEL0LOW N1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_7 T07 SEL0HIGH N1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_8 T08 SEL0LOW N1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_9 T09 SEL0HIGH N1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_10 T10 SEL0LOW N1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_11 T11 SEL0HIGH N1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_12 T12 SEL0LOW N1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_13 T13 SEL0HIGH N1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_14 T14 SEL0LOW N1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1_15 T15 SEL0HIGH N1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * select TRIM1
 XMUX2_0 N1_0 TRIM1B N2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,15 +99,56 @@ XMUX3_3 N2_3 TRIM2 N3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 XMUX4_0 N3_0 SELLOW TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUX4_1 N3_1 SELHIGH TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* SELLOW = not (TRIM3 or PD), SELHIGH = not (TRIM3B or PD)
+* SEL0LOW = not (TRIM0 or MUXOFF), SEL0HIGH = not (TRIM0B or MUXOFF)
+XPSEL0LOWA SEL0LOWP TRIM0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSEL0LOWB SEL0LOW MUXOFF SEL0LOWP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSEL0LOWA SEL0LOW TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSEL0LOWB SEL0LOW MUXOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSEL0HIGHA SEL0HIGHP TRIM0B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSEL0HIGHB SEL0HIGH MUXOFF SEL0HIGHP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSEL0HIGHA SEL0HIGH TRIM0B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSEL0HIGHB SEL0HIGH MUXOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SELLOW = not (TRIM3 or MUXOFF), SELHIGH = not (TRIM3B or MUXOFF)
 XPSELLOWA SELLOWP TRIM3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, sized as the trim inverters
-XPSELLOWB SELLOW PD SELLOWP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSELLOWB SELLOW MUXOFF SELLOWP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNSELLOWA SELLOW TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNSELLOWB SELLOW PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSELLOWB SELLOW MUXOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPSELHIGHA SELHIGHP TRIM3B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPSELHIGHB SELHIGH PD SELHIGHP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSELHIGHB SELHIGH MUXOFF SELHIGHP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNSELHIGHA SELHIGH TRIM3B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNSELHIGHB SELHIGH PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSELHIGHB SELHIGH MUXOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Power-down order, each step started by the one before it. At release PARK falls, the foot switch closes, and the
+* mux closes only once the foot is sensed low. At entry the mux opens, PARK rises once both selects are low, and only
+* then does the foot switch open and the clamp lift the foot.
+* sense the foot, low threshold
+XPFOOTLOW FOOTLOW FOOT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so FOOTLOW rises late and only below about 0.6 V
+XNFOOTLOW FOOTLOW FOOT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MUXOFF = not (PDB and FOOTLOW)
+XPMUXOFFA MUXOFF PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPMUXOFFB MUXOFF FOOTLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNMUXOFFA MUXOFF PDB MUXOFFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNMUXOFFB MUXOFFN FOOTLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* MUXOPEN = not (SELLOW or SELHIGH)
+XPMUXOPENA MUXOPENP SELLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPMUXOPENB MUXOPEN SELHIGH MUXOPENP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNMUXOPENA MUXOPEN SELLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNMUXOPENB MUXOPEN SELHIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PARK = PD and MUXOPEN
+XPPARKA PARKB PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPARKB PARKB MUXOPEN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPARKA PARKB PD PARKN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNPARKB PARKN MUXOPEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNPARK PARK PARKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPPARK PARK PARKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FOOTON = not PARK
+XNFOOTON FOOTON PARK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPFOOTON FOOTON PARK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load
 Cw_S1 S1 VSS 5f
@@ -150,5 +195,17 @@ Cw_SELLOW SELLOW VSS 2f
 Cw_SELHIGH SELHIGH VSS 2f
 Cw_SELLOWP SELLOWP VSS 1f
 Cw_SELHIGHP SELHIGHP VSS 1f
+Cw_SEL0LOW SEL0LOW VSS 3f
+Cw_SEL0HIGH SEL0HIGH VSS 3f
+Cw_SEL0LOWP SEL0LOWP VSS 1f
+Cw_SEL0HIGHP SEL0HIGHP VSS 1f
+Cw_FOOTLOW FOOTLOW VSS 1f
+Cw_MUXOFF MUXOFF VSS 2f
+Cw_MUXOFFN MUXOFFN VSS 1f
+Cw_MUXOPEN MUXOPEN VSS 1f
+Cw_MUXOPENP MUXOPENP VSS 1f
+Cw_PARKB PARKB VSS 1f
+Cw_PARKN PARKN VSS 1f
+Cw_FOOTON FOOTON VSS 3f
 
 .ends neva_divider

@@ -12,6 +12,10 @@ WINDOW_V = (7.84, 8.16)
 SETTLED_CYCLES = 3
 RUNT_S = 20e-9
 
+# VREF is read from this long before each PD edge to this long after it
+VREF_LEVEL_S = 10e-9
+VREF_WINDOW_S = 500e-9
+
 
 def release_time(t, pd, threshold):
     """The last fall of PD, which must follow a rise after the first release."""
@@ -20,6 +24,42 @@ def release_time(t, pd, threshold):
     if len(falls) < 2 or len(rises) == 0 or rises[-1] > falls[-1]:
         raise MeasureError("no power-down pulse with its release in the record")
     return float(falls[-1])
+
+
+def entry_time(t, pd, threshold, release):
+    """The last rise of PD before the release, which must follow the first release."""
+    rises = crossings(t, pd, threshold, "rise")
+    first_fall = crossings(t, pd, threshold, "fall")[0]
+    rises = rises[(rises > first_fall) & (rises < release)]
+    if len(rises) == 0:
+        raise MeasureError("no power-down entry before the release")
+    return float(rises[-1])
+
+
+def entry_rise(t, vout, entry, release):
+    """VOUT's highest value from the entry to the release, less its value at the entry."""
+    inside = (t >= entry) & (t <= release)
+    at_entry = float(np.interp(entry, t, vout))
+    return max(float(vout[inside].max()), at_entry) - at_entry
+
+
+def last_peak(t, vout, enable, threshold, entry):
+    """VOUT's highest value from the second-last rise of EN before the entry up to the entry."""
+    starts = crossings(t, enable, threshold, "rise")
+    starts = starts[starts < entry]
+    if len(starts) < 2:
+        raise MeasureError("fewer than two limit cycles before the power-down entry")
+    inside = (t >= starts[-2]) & (t <= entry)
+    return float(vout[inside].max())
+
+
+def reference_step(t, vref, edge, level=VREF_LEVEL_S, window=VREF_WINDOW_S):
+    """Largest move of VREF in the window after an edge, either way, from its level just before the edge."""
+    if edge - level < t[0] or edge + window > t[-1]:
+        raise MeasureError(f"the record does not cover VREF around the edge at {1e6 * edge:.3f} us")
+    before = float(np.interp(edge - level, t, vref))
+    inside = (t >= edge) & (t <= edge + window)
+    return float(np.max(np.abs(vref[inside] - before)))
 
 
 def cycle_means(t, vout, enable, threshold, after):
@@ -57,19 +97,28 @@ def runts(t, v, threshold, width=RUNT_S):
 
 
 def pd_pulse(table):
-    t, vout, enable = table["time"], table["v(vout)"], table["v(xdut.en)"]
+    t, vout, enable, vref = table["time"], table["v(vout)"], table["v(xdut.en)"], table["v(vref)"]
     half = float(np.median(table["v(vdd)"])) / 2
     release = release_time(t, table["v(pd)"], half)
+    entry = entry_time(t, table["v(pd)"], half, release)
     after = t >= release
+    steps = [reference_step(t, vref, edge) for edge in (entry, release)]
     return {
+        "entry_us": 1e6 * entry,
+        "vout_entry_v": float(np.interp(entry, t, vout)),
+        "vout_cycle_peak_v": last_peak(t, vout, enable, half, entry),
+        "entry_rise_mv": 1e3 * entry_rise(t, vout, entry, release),
         "vout_release_v": float(np.interp(release, t, vout)),
-        "vout_peak_v": float(vout[after].max()),
+        "vout_peak_v": float(vout[t >= entry].max()),
+        "vref_step_entry_mv": 1e3 * steps[0],
+        "vref_step_release_mv": 1e3 * steps[1],
+        "vref_step_mv": 1e3 * max(steps),
         "recover_us": 1e6 * recovery(t, vout, enable, half, release),
         "en_runts": runts(t[after], enable[after], half),
     }
 
 
-COLUMNS = ["time", "v(vout)", "v(vdd)", "v(pd)", "v(xdut.en)"]
+COLUMNS = ["time", "v(vout)", "v(vdd)", "v(pd)", "v(vref)", "v(xdut.en)"]
 
 
 def main(argv=None):

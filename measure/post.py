@@ -26,8 +26,9 @@ SETTLED_A = 20e-9
 
 
 def supply_currents(table):
+    """Currents into the VDD, IBIAS and VREF pins."""
     # Sources report the current into their plus node, so the pins take the negative
-    return -table["i(vsupply)"], -table["i(vbias_supply)"]
+    return -table["i(vsupply)"], -table["i(vbias_supply)"], -table["i(vref)"]
 
 
 def release_time(table):
@@ -53,22 +54,24 @@ def startup(table):
     if reached is None:
         print(f"startup: VOUT stays below {STARTUP_LEVEL_V} V, reporting the stop time and no efficiency",
               file=sys.stderr)
-    i_vdd, i_bias = supply_currents(table)
+    i_vdd, i_bias, i_ref = supply_currents(table)
     v_start = float(np.interp(release, t, vout))
     v_end = float(np.interp(end, t, vout))
     e_load = LOAD_F * (v_end**2 - v_start**2) / 2
     e_vdd = integral(t, vdd * i_vdd, release, end)
 
-    # Charge the bias branch at the supply that feeds it
+    # Charge the bias and reference pins at the supply that feeds their sources
     e_bias = integral(t, vdd * i_bias, release, end)
+    e_ref = integral(t, vdd * i_ref, release, end)
     result = {
         "t_7v2_us": (end - release) * 1e6,
         "release_us": release * 1e6,
         "vout_release_v": v_start,
     }
     if reached is not None:
-        result["eff_pct"] = 100 * e_load / (e_vdd + e_bias)
-    result.update({"e_load_nj": e_load * 1e9, "e_vdd_nj": e_vdd * 1e9, "e_ibias_nj": e_bias * 1e9})
+        result["eff_pct"] = 100 * e_load / (e_vdd + e_bias + e_ref)
+    result.update({"e_load_nj": e_load * 1e9, "e_vdd_nj": e_vdd * 1e9, "e_ibias_nj": e_bias * 1e9,
+                   "e_vref_nj": e_ref * 1e9})
     return result
 
 
@@ -97,8 +100,8 @@ def regulation(table, cycles, window=STEADY_WINDOW_S, steady=False):
               file=sys.stderr)
         return steady_output(table, window)
     cycle = limit_cycles(t, table["v(vout)"], table["v(xdut.en)"], half, cycles)
-    i_vdd, i_bias = supply_currents(table)
     span = cycle["stop"] - cycle["start"]
+    pins = sum(supply_currents(table))
 
     # Count EN runts from the first limit cycle on, start-up included
     started = first_crossing(t, table["v(xdut.en)"], half, "rise")
@@ -108,8 +111,7 @@ def regulation(table, cycles, window=STEADY_WINDOW_S, steady=False):
     return {
         "vout_mean_v": cycle["mean"],
         "ripple_pp_pct": 100 * cycle["ripple_pp"] / TARGET_V,
-        "idd_ua": 1e6 * (integral(t, i_vdd, cycle["start"], cycle["stop"])
-                         + integral(t, i_bias, cycle["start"], cycle["stop"])) / span,
+        "idd_ua": 1e6 * integral(t, pins, cycle["start"], cycle["stop"]) / span,
         "cycle_us": cycle["period"] * 1e6,
         "en_runts": len(short),
     }
@@ -120,9 +122,7 @@ def power_down(table, window):
     start, stop = float(t[-1]) - window, float(t[-1])
     if start <= t[0]:
         raise MeasureError(f"the record is shorter than the {1e6 * window:g} us window")
-    i_vdd, i_bias = supply_currents(table)
-    vdd_ua = 1e6 * integral(t, i_vdd, start, stop) / window
-    bias_ua = 1e6 * integral(t, i_bias, start, stop) / window
+    vdd_ua, bias_ua, ref_ua = (1e6 * integral(t, current, start, stop) / window for current in supply_currents(table))
 
     # Refuse a window in which the load still charges or discharges
     v_first, v_last = float(np.interp(start, t, vout)), float(np.interp(stop, t, vout))
@@ -131,9 +131,10 @@ def power_down(table, window):
         raise MeasureError(f"VOUT moves from {v_first:.4f} V to {v_last:.4f} V in the window, "
                            f"{1e9 * displacement:.1f} nA into the load: not settled")
     return {
-        "idd_ua": vdd_ua + bias_ua,
+        "idd_ua": vdd_ua + bias_ua + ref_ua,
         "i_vdd_ua": vdd_ua,
         "i_ibias_ua": bias_ua,
+        "i_vref_ua": ref_ua,
         "vout_window_start_v": v_first,
         "vout_v": v_last,
         "i_load_displacement_na": 1e9 * displacement,
@@ -148,7 +149,7 @@ def held_start(table, letgo, intended, tolerance):
     return level
 
 
-COLUMNS = ["time", "v(vout)", "v(vdd)", "i(vsupply)", "i(vbias_supply)"]
+COLUMNS = ["time", "v(vout)", "v(vdd)", "i(vsupply)", "i(vbias_supply)", "i(vref)"]
 
 
 def main(argv=None):

@@ -19,9 +19,15 @@ def current_vector(name):
     return f"@m.{path}.msky130_fd_pr__pfet_g5v0d10v5[ib{label}]"
 
 
-def control(pairs, midpoints, junctions, charged, release, record):
+def control(pairs, midpoints, junctions, charged, release, record, rails=(), supply="vdd"):
     """The .control block that prints every stress line and writes the junction forward current."""
     lines = [".control", "run"]
+
+    # Each listed node's largest excursion above the supply and below VSS
+    for node in rails:
+        lines.append(f"let above = vecmax(v({node})-v({supply}))")
+        lines.append(f"let below = vecmax(-v({node}))")
+        lines.append(f'echo "rail {node} $&above $&below"')
 
     # Peak across every device pair over the whole run
     for name, a, b in pairs:
@@ -73,6 +79,11 @@ def parse(output, tag, names, fields):
     if missing:
         raise MeasureError(f"{len(missing)} {tag} values missing, first {missing[0]}")
     return values
+
+
+def past_rails(values):
+    """Node that goes furthest past VDD or VSS, as (name, volts); a node that stays inside gives a negative value."""
+    return worst({node: max(above, below) for node, (above, below) in values.items()})
 
 
 def device_peaks(values):

@@ -7,13 +7,14 @@ from measure import post
 from measure.waveform import MeasureError
 
 
-def record(t, vout, i_vdd, i_bias, vdd=3.3, enable=None, release=None):
+def record(t, vout, i_vdd, i_bias, vdd=3.3, enable=None, release=None, i_ref=0.0):
     table = {
         "time": t,
         "v(vout)": vout,
         "v(vdd)": np.full_like(t, vdd),
         "i(vsupply)": -np.broadcast_to(i_vdd, t.shape).astype(float),
         "i(vbias_supply)": -np.broadcast_to(i_bias, t.shape).astype(float),
+        "i(vref)": -np.broadcast_to(i_ref, t.shape).astype(float),
     }
     if enable is not None:
         table["v(xdut.en)"] = enable
@@ -40,6 +41,14 @@ def test_startup_known_answer():
     assert figures["e_vdd_nj"] == pytest.approx(3.3 * 1e-3 * 9e-6 * 1e9, rel=1e-3)
     assert figures["e_ibias_nj"] == pytest.approx(3.3 * 2e-6 * 9e-6 * 1e9, rel=1e-3)
     assert figures["eff_pct"] == pytest.approx(100 * 0.5184 / (29.7 + 0.0594), rel=1e-3)
+
+
+def test_startup_counts_the_reference_pin():
+    release = 2e-6
+    t, vout = ramp_startup(release, 0.8e6)
+    figures = post.startup(record(t, vout, 1e-3, 2e-6, release=release, i_ref=50e-9))
+    assert figures["e_vref_nj"] == pytest.approx(3.3 * 50e-9 * 9e-6 * 1e9, rel=1e-3)
+    assert figures["eff_pct"] == pytest.approx(100 * 0.5184 / (29.7 + 0.0594 + 0.001485), rel=1e-4)
 
 
 def test_startup_release_read_from_record():
@@ -105,6 +114,12 @@ def test_regulation_known_answer():
     assert figures["idd_ua"] == pytest.approx(32.0, rel=1e-3)
     assert figures["cycle_us"] == pytest.approx(2.0, rel=1e-3)
     assert figures["en_runts"] == 0
+
+
+def test_regulation_current_takes_the_reference_pin():
+    t, vout, enable, i_vdd = limit_cycle_record()
+    figures = post.regulation(record(t, vout, i_vdd, 2e-6, enable=enable, i_ref=0.5e-6), 10)
+    assert figures["idd_ua"] == pytest.approx(32.5, rel=1e-4)
 
 
 def test_regulation_window_excludes_early_cycles():
@@ -175,13 +190,13 @@ def test_trim_reading_without_limit_cycle_fails():
 
 
 def test_garbled_reg_record_fails(tmp_path):
-    header = "time v(vout) v(vdd) i(vsupply) i(vbias_supply) v(xdut.en)\n"
-    rows = [f"{n * 1e-6:g} 2.0 3.3 0 0 3.3\n" for n in range(30)]
-    rows[20] = "2e-05 2.0 3.3 garbled 0 3.3\n"
+    header = "time v(vout) v(vdd) i(vsupply) i(vbias_supply) i(vref) v(xdut.en)\n"
+    rows = [f"{n * 1e-6:g} 2.0 3.3 0 0 0 3.3\n" for n in range(30)]
+    rows[20] = "2e-05 2.0 3.3 garbled 0 0 3.3\n"
     (tmp_path / "reg.txt").write_text(header + "".join(rows))
     assert post.main(["reg", "--dir", str(tmp_path)]) == 1
-    (tmp_path / "reg.txt").write_text(header.replace(" v(xdut.en)", "") + "0 2 3.3 0 0\n1e-6 2 3.3 0 0\n"
-                                      "2e-6 2 3.3 0 0\n")
+    (tmp_path / "reg.txt").write_text(header.replace(" v(xdut.en)", "") + "0 2 3.3 0 0 0\n1e-6 2 3.3 0 0 0\n"
+                                      "2e-6 2 3.3 0 0 0\n")
     assert post.main(["reg", "--dir", str(tmp_path)]) == 1
 
 
@@ -194,6 +209,30 @@ def test_power_down_sign_and_window():
     assert figures["idd_ua"] == pytest.approx(0.251, rel=1e-3)
     assert figures["i_ibias_ua"] == pytest.approx(0.001, rel=1e-3)
     assert figures["vout_window_start_v"] == pytest.approx(1.9)
+
+
+def test_power_down_takes_every_pin():
+    print("adding the VDD, IBIAS and VREF pins in power-down")
+    t = np.linspace(0, 30e-6, 3001)
+    figures = post.power_down(record(t, np.full_like(t, 1.9), 0.25e-6, 0.04e-6, i_ref=0.06e-6), 10e-6)
+    assert figures["i_vref_ua"] == pytest.approx(0.06, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(0.35, rel=1e-3)
+    swapped = post.power_down(record(t, np.full_like(t, 1.9), 0.25e-6, 0.06e-6, i_ref=0.04e-6), 10e-6)
+    assert swapped["i_vref_ua"] == pytest.approx(0.04, rel=1e-3)
+
+    # A pin that sources current takes it off the total
+    sourcing = post.power_down(record(t, np.full_like(t, 1.9), 0.25e-6, 0.0, i_ref=-0.05e-6), 10e-6)
+    assert sourcing["idd_ua"] == pytest.approx(0.20, rel=1e-3)
+
+
+def test_power_down_without_the_reference_current_fails(tmp_path):
+    header = "time v(vout) v(vdd) i(vsupply) i(vbias_supply)\n"
+    rows = [f"{n * 1e-6:g} 1.9 3.6 -2.5e-7 0\n" for n in range(31)]
+    (tmp_path / "pd.txt").write_text(header + "".join(rows))
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "pd.txt").write_text(header.replace("\n", " i(vref)\n")
+                                     + "".join(row.replace("\n", " -6e-8\n") for row in rows))
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 0
 
 
 def test_power_down_refuses_a_moving_output():

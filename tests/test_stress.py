@@ -118,3 +118,29 @@ def test_control_names_every_line_it_prints():
     assert "vecmax(v(t)-v(x.mid))" in text and "vecmax(v(x.mid)-v(b))" in text
     assert "@m.x.m1.msky130_fd_pr__pfet_g5v0d10v5[ibs]" in text
     assert text.startswith(".control") and text.endswith(".endc")
+
+
+def test_control_prints_the_rail_lines():
+    text = stress.control([], {}, [], [], "2e-06", "record.txt", rails=["x.n1"])
+    assert "vecmax(v(x.n1)-v(vdd))" in text and "vecmax(-v(x.n1))" in text
+    assert 'echo "rail x.n1 $&above $&below"' in text
+
+
+def test_past_rails_picks_either_rail():
+    print("reading the stack's nodes against the rails")
+    values = stress.parse("rail x.a -1.2 0.05\nrail x.b 0.12 -0.4\n", "rail", ["x.a", "x.b"], 2)
+    assert stress.past_rails(values) == ("x.b", 0.12)
+    values = stress.parse("rail x.a -1.2 0.25\nrail x.b 0.12 -0.4\n", "rail", ["x.a", "x.b"], 2)
+    assert stress.past_rails(values) == ("x.a", 0.25)
+
+
+def test_past_rails_inside_is_negative():
+    values = stress.parse("rail x.a -1.2 -0.05\n", "rail", ["x.a"], 2)
+    assert stress.past_rails(values) == ("x.a", -0.05)
+
+
+def test_rail_lines_missing_or_garbled_fail():
+    with pytest.raises(MeasureError):
+        stress.parse("rail x.a -1.2 0.05\n", "rail", ["x.a", "x.b"], 2)
+    with pytest.raises(MeasureError):
+        stress.parse("rail x.a -1.2\n", "rail", ["x.a"], 2)

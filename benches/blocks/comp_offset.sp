@@ -22,7 +22,8 @@ rvfb vfb_src vfb 10k
 vpd pd_src 0 0
 rpd pd_src pd 1k
 
-xdut vfb vref ibias pd en vdd vss neva_comp
+* With no divider here, PD also drives the park gate
+xdut vfb vref ibias pd pd en vdd vss neva_comp
 
 * clock-generator input gate on EN
 xnload enload en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -44,8 +44,8 @@ Vout vout_source 0 pwl(0 0 52.6u 0 59.6u 7.7 60.6u 7.7 65.6u 8.3 66.6u 8.3 71.6u
 Rout vout_source vout 10
 
 * Divider and comparator as in the macro, EN loaded by the clock generator with CLK low
-Xdiv vout tap pd trim3 trim2 trim1 trim0 vdd 0 neva_divider
-Xcmp tap vref ibias pd en vdd_comp 0 neva_comp
+Xdiv vout tap pd park trim3 trim2 trim1 trim0 vdd 0 neva_divider
+Xcmp tap vref ibias pd park en vdd_comp 0 neva_comp
 Vclk clk 0 dc 0
 Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 Cw_en en 0 5f

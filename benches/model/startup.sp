@@ -9,11 +9,11 @@ NEVA-BIAS model comparison, transistor start-up into 20 pF after a long power-do
 
 .options method=gear
 .tran 1n 72u
-.save v(vout) v(vdd) v(pd) i(vsupply) i(vbias_supply)
+.save v(vout) v(vdd) v(pd) i(vsupply) i(vbias_supply) i(vref)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata @record@ v(vout) v(vdd) v(pd) i(vsupply) i(vbias_supply)
+wrdata @record@ v(vout) v(vdd) v(pd) i(vsupply) i(vbias_supply) i(vref)
 .endc
 .end
