@@ -7,10 +7,11 @@ NEVA-BIAS power-down pulse from regulation
 .include $ROOT/cells/neva_bias.spice
 .include $ROOT/benches/lib/macro_sources.spice
 
-* arm once EN is high after t_arm
+* Arm once EN has stayed high for about 14 ns after t_arm. A latch that armed at once also took the solver's first
+* trial step of a rising EN and entered as the burst began.
 Barm arm 0 V=((time > {t_arm}) && (v(xdut.en) > {vdd/2})) || (v(arm_held) > 0.5) ? 1 : 0
 Rarm arm arm_held 1k
-Carm arm_held 0 10f
+Carm arm_held 0 20p
 
 * enter at the next fall of EN
 Benter enter 0 V=((v(arm_held) > 0.5) && (v(xdut.en) < {vdd/2})) || (v(enter_held) > 0.5) ? 1 : 0
