@@ -7,8 +7,8 @@ NEVA-BIAS power-down pulse from regulation
 .include $ROOT/cells/neva_bias.spice
 .include $ROOT/benches/lib/macro_sources.spice
 
-* Arm once EN has stayed high for about 14 ns after t_arm. A latch that armed at once also took the solver's first
-* trial step of a rising EN and entered as the burst began.
+* Arm once EN has stayed high for about 14 ns after t_arm. A latch that armed at once entered just as a burst began,
+* with EN still below 0.2 V at the PD edge.
 Barm arm 0 V=((time > {t_arm}) && (v(xdut.en) > {vdd/2})) || (v(arm_held) > 0.5) ? 1 : 0
 Rarm arm arm_held 1k
 Carm arm_held 0 20p
