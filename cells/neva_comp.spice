@@ -22,8 +22,8 @@ XPPARK VFB PARKB VREFI VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 
 * Pull an open VREF pin low, so the comparator then reads the output as high and holds the pump off instead of
 * regulating to a floating reference. When running, the sink costs 0.5 mV across the 10 kOhm source, which trim
-* removes. In power-down the stack takes an open pin to 0.66 to 0.84 V in 50 us with at most 0.1 uA, and the running sink
-* takes it the rest of the way after release.
+* removes. In power-down the stack takes an open pin to 0.66 to 0.84 V in 50 us with at most 0.1 uA, and the
+* running sink takes it the rest of the way after release.
 * The stack's gates sit on VREFI, at the pin's level with no current, which keeps them weak and holds the inner
 * nodes between VREF and VSS with the stack off. The filter then takes their kick as the inner nodes fall at entry.
 * Only the short device at the VSS end switches, which keeps its channel charge small.
