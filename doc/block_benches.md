@@ -82,3 +82,20 @@ The trip centres run from 7.692 to 8.293 V in steps of 0.48 to 0.52 %, with a hy
 output (21621c7). trim_regulated reads the whole macro's regulated mean at every code on the extracted core at tt.
 It runs from 7.710 to 8.304 V in steps of 0.46 to 0.58 %, within 0.14 % of the nominal gain of each code (9db0f60),
 and took about 32 minutes on one core.
+
+## Power-down pulse at code 1111
+
+The pd_pulse deck of the ff_3v6_70 run at a480565 was run once more by hand with code=15 and code_after=15 (ngspice on
+a copy of the run folder's deck, then `python3 -m measure.mode pd_pulse --dir FOLDER`), on the extracted core. The
+same run at code 1000 is given beside it.
+
+| figure | code 1111 | code 1000 |
+|---|---|---|
+| VOUT at the entry edge (V) | 8.340 | 8.049 |
+| highest VOUT over the last two limit cycles before entry (V) | 8.414 | 8.134 |
+| rise across entry (mV) | 29.1 | 31.8 |
+| highest VOUT from entry on (V) | 8.384 | 8.104 |
+| VREF pin step at entry and at release (mV) | 2.7, 3.9 | 2.7, 3.9 |
+
+The recovery time is not read at code 1111, because its window (7.84 to 8.16 V) belongs to code 1000. Before the
+foot clamp was slowed, finding G3 of the design review put the entry at this code at 8.40 V rising to 8.58 V.

@@ -308,3 +308,93 @@ These were read from the records of the runs named, on the extracted core unless
 - Reversed taps (trip deck, sample 7 at ss, code 1110, wide triangle): TAP runs 1.13 to 1.36 V over the ramp, and EN
   falls at VOUT 7.706 V and rises at 7.616 V.
 
+
+## The VREF pin drew 1.5 uA in power-down
+
+The stack that clears an open VREF pin in power-down was three 0.42/20 nfets with their gates at VDD and PD on the
+bottom one. It sank 1.2 to 1.5 uA from the pin, which no bench metered, so the macro drew 1.77 uA at ff against the
+1 uA row (finding G1 of the design review). The switched device's channel charge also kicked its drain to +5.21 V at entry and
+-0.62 V at release. The stack is now three 0.42/20 nfets whose gates sit on the comparator's filtered reference
+(VREFI, below), over a 0.42/0.5 switch at the VSS end. With no current the gates sit at the pin's level, so the
+stack is weak: 32, 46 and 62 nA at ss, tt and ff with 1.2 V on the pin. Every supply figure now takes the current
+into VDD, IBIAS and VREF, with the sign of current into the pin. The pd bench at ff reads 0.275 uA into VDD,
+0.0002 uA into IBIAS and 0.062 uA into VREF, 0.336 uA in all.
+
+Note that a weak stack clears an open pin slowly. With the 2 pF of VREFI behind the pin it takes an open pin from
+1.2 V to 0.80 V at ff and 0.97 V at ss in 50 us (a comparator-only scratch deck), and the 50 nA running sink takes
+it the rest of the way after release. An open pin never rises above its last driven level, so VOUT stays below its
+regulated level while the pin decays.
+
+## Release joined TAP to VREF before the foot fell
+
+At release the mux closed while the park gate still joined TAP to VREF and before the foot had fallen, so TAP
+jumped to 1.99 V and the VREF pin to 1.30 V at ff (finding G2 of the design review). The divider now orders the three steps by
+their own signals and exports PARK to the comparator:
+
+| edge | order | sensed by |
+|---|---|---|
+| release | PARK falls (park gate opens), the foot switch closes, then both mux levels close | the foot, through an inverter with a weak 0.42/20 pull-up that rises only below about 0.6 V |
+| entry | both mux levels open, PARK rises (park gate closes), then the foot switch opens and the clamp lifts the foot | both last-level selects low, then PARK |
+
+In the block deck at ff (divider and comparator, VOUT held at 8.1 V, then released to its load) PARK falls 1.4 ns
+after the PD edge, FOOTLOW rises at 10.9 ns and the select at 11.7 ns. At entry the select falls at 1.5 ns, PARK
+rises at 1.9 ns and the foot passes half supply 0.74 us later.
+
+## The mux's inner nodes charged in power-down
+
+With only the last mux level opened in power-down, the first three levels stayed joined to the selected tap, which
+the foot clamp lifts to about 4.4 V. Their NMOS pass devices charged the inner nodes to VDD less a threshold
+(2.86 V at ff), and as the mux closed at release these nodes lifted TAP to 1.70 V. The first level is now opened
+with the last, by a NOR of its trim bit with MUXOFF, so the inner nodes keep their running level through
+power-down (1.29 V at most in pd_release at ff) and TAP reaches 1.24 V at release.
+
+## The input pair kicked the VREF pin at every power-down edge
+
+With the order fixed, the VREF pin still moved by 34 to 65 mV at the edges of pd_release at ff. The cause is the
+input pair's tail. When TAP steps at release (from VREF to 0 V after a long power-down) or the bias starts or stops,
+the tail moves through the feedback device's gate capacitance and carries the pin with it through the reference
+device's gate, faster than the 10 kOhm source can hold it. The reference device and the park gate now take VREFI,
+which is fed from the pin through 100 kOhm (res_xhigh_po) with 2 pF (MIM) to VSS. A kick then moves VREFI by up to
+25 mV for about 0.5 us and reaches the pin only as a spread current. VREFI carries no DC current, so the trip point
+does not move. The running sink and the power-down stack stay on the pin side. A slower PBIAS park, tried first,
+made the entry step worse (112 mV at ff in the block deck) and was dropped.
+
+## The foot's step reached VOUT at entry
+
+The foot clamp lifted the foot by VDD within a few nanoseconds at entry, and C_top carried the step to VOUT:
++0.18 V at ff from a ripple peak (finding G3 of the design review). The clamp is now a 0.42/20 pfet, so the foot rises to 90 % in
+1.6 us at ff and 2.4 us at ss, while VOUT falls at about 0.08 V/us through the load and the string. In the block
+deck at ff a 0.42/8 clamp still let VOUT rise 97 mV, and the 0.42/20 clamp lets it rise 32 mV. The release
+edge is left fast, because the mux closes only once the foot is low and EN must rise within 1 us. With the weaker
+clamp the foot sits up to 0.27 V above VDD in power-down at ff, and T00 reaches 4.62 V in pd_release (VOUT held at
+8.3 V).
+
+## The entry latch of pd_pulse fired at the start of a burst
+
+pd_pulse enters power-down at the first fall of EN after 20 us, through a latch of behavioural sources. In its
+first run vdd/2 and t_arm stood bare in the expressions, and the bench entered with EN low throughout, as if vdd/2
+read zero. With the parameters in braces it entered as EN began to rise, with EN still below 0.2 V and VOUT 0.14 V
+below its ripple peak. The latch now arms only after EN has stayed high for about 14 ns, and the entry then falls on
+the fall of EN.
+
+## Inner nodes after the power-down changes
+
+These were read from the records and printed peaks of the runs named, on the extracted core except stress.
+- Power-down pulse (`pd_pulse` at the three corners, a480565): PARK rises 1.1 to 1.4 ns after the PD edge at entry
+  and falls 0.4 to 0.6 ns after it at release. The foot passes half supply 0.72, 0.90 and 1.14 us after entry at ff,
+  tt and ss, and 2.5 to 3.5 ns after release. In power-down the foot peaks at 3.56, 3.24 and 3.88 V (tt, ss, ff),
+  T00 at 4.22, 3.95 and 4.50 V, and TAP stays parked at 1.17 to 1.24 V with RUN below 0.11 V. In the first
+  microsecond after release TAP runs 1.16 to 1.25 V, and EN rises 94 to 153 ns after the PD edge. The VREF stack's
+  inner nodes stay between -0.026 and 1.75 V over the whole run, the upper value in the supply ramp.
+- Release from a long power-down (`pd_release` at the three corners, dcc1a1f): the taps and mux nodes peak at 4.35,
+  4.10 and 4.62 V in power-down (tt, ss, ff), and the first mux level stays at 1.29 V. The tap reads -0.08, -0.22
+  and +0.16 % from its settled value 100 ns after the release from 8.3 V, and each divider MIM sees at most 3.59 V.
+- Stress (`stress --schematic` at ff_3v6_70, b99be3c, 50 ps steps, 18.6 minutes on one core): it ran to the end.
+  The worst gate is the ladder diode xa5 at 4.79 V, the worst MIM 4.04 V, the smallest midpoint margin 1.36 V (mid5),
+  the worst well forward bias 0.597 V after release and 0.289 V in the supply ramp. The VREF stack's bottom node
+  VREFPDC goes 25 mV below VSS at entry, and its upper nodes 6 and 2 mV. The phase rails and stage nodes were seen
+  only through these printed peaks, because the bench saves no waveform.
+- Regulation (`reg` at tt_3v3_27, dcc1a1f, last 10 us): TAP over VOUT runs 0.1481 to 0.1538 about a median of
+  0.1502, the ends being the spikes at the EN edges noted above. EN makes seven bursts and no runt. The VREF pin
+  draws 0.007 to 0.089 uA, 0.057 uA on average, with no spike at the comparator's decisions.
+- Start-up (`startup` at tt_3v3_27, dcc1a1f): only the printed figures were read.
