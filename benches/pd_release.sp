@@ -15,7 +15,10 @@ Vtrim1 trim1 0 dc 0
 Vtrim0 trim0 0 dc 0
 Vref vref_source 0 pwl(0 0 1u {vref})
 Rref vref_source vref 10k
+
+* reference pad and route, as in the macro benches
 Cref_pin vref 0 100f
+
 Vbias_reference bias_reference 0 pwl(0 0 1u {vdd})
 Ibias_reference bias_gate 0 pwl(0 0 1u 2u)
 XMbias_reference bias_gate bias_gate bias_reference bias_reference sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
