@@ -46,7 +46,9 @@ bias 0.57, 0.61 and 0.55 V. stage_transfer and ladder_open give the sizing table
 
 ## Divider and comparator
 
-The comparator and divider circuits are those of ec59387, which did not change through 240f780.
+The comparator and divider circuits are those of ec59387, which did not change through 240f780. They changed again at
+b99be3c (power-down order, VREF stack and reference filter), after which only div_step and macro_no_vref were rerun,
+at 3880d7f (the last three rows). comp_delay and comp_offset have not been rerun since.
 
 | bench | corner | figures | commit |
 |---|---|---|---|
@@ -56,6 +58,9 @@ The comparator and divider circuits are those of ec59387, which did not change t
 | comp_offset | tt_3v3_27 | hysteresis 4.8 mV at the input | ec59387 |
 | macro_no_vref | tt_3v3_27 | VOUT starts at 7.998 V and only decays (largest rise -0.18 mV) | ec59387 |
 | macro_no_bias, macro_no_vref | ff_3v6_70 | VOUT decays to 6.50 and 6.43 V, EN at most 0.8 mV | ec59387 |
+| div_step | ss_3v0_m10 | EN within 58.5 ns of a 0.1 V step at codes 0000, 1000 and 1111 (at most 150 ns) | 3880d7f |
+| div_step | ff_3v6_70 | EN within 54.3 ns | 3880d7f |
+| macro_no_vref | ff_3v6_70 | VOUT starts at 7.998 V and decays to 6.43 V, EN at most 0.9 mV, the open pin at 0.165 V | 3880d7f |
 
 The comparator's delay at ss misses the 40 ns line of the architecture's comparator budget. The loop's own 150 ns
 budget holds, as div_step shows. The crossing runs are in `doc/crossings.md`.
