@@ -123,7 +123,7 @@ XNSELHIGHB SELHIGH MUXOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0
 * mux closes only once the foot is sensed low. At entry the mux opens, PARK rises once both selects are low, and only
 * then does the foot switch open and the clamp lift the foot.
 * sense the foot, low threshold
-XPFOOTLOW FOOTLOW FOOT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so FOOTLOW rises late and only below about 0.6 V
+XPFOOTLOW FOOTLOW FOOT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so FOOTLOW rises late and only below 0.69 to 0.87 V
 XNFOOTLOW FOOTLOW FOOT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MUXOFF = not (PDB and FOOTLOW)

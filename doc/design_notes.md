@@ -333,7 +333,7 @@ their own signals and exports PARK to the comparator:
 
 | edge | order | sensed by |
 |---|---|---|
-| release | PARK falls (park gate opens), the foot switch closes, then both mux levels close | the foot, through an inverter with a weak 0.42/20 pull-up that rises only below about 0.6 V |
+| release | PARK falls (park gate opens), the foot switch closes, then both mux levels close | the foot, through an inverter with a weak 0.42/20 pull-up that switches at 0.69 to 0.87 V (ff to ss) |
 | entry | both mux levels open, PARK rises (park gate closes), then the foot switch opens and the clamp lifts the foot | both last-level selects low, then PARK |
 
 In the block deck at ff (divider and comparator, VOUT held at 8.1 V, then released to its load) PARK falls 1.4 ns
@@ -355,7 +355,7 @@ input pair's tail. When TAP steps at release (from VREF to 0 V after a long powe
 the tail moves through the feedback device's gate capacitance and carries the pin with it through the reference
 device's gate, faster than the 10 kOhm source can hold it. The reference device and the park gate now take VREFI,
 which is fed from the pin through 100 kOhm (res_xhigh_po) with 2 pF (MIM) to VSS. A kick then moves VREFI by up to
-25 mV for about 0.5 us and reaches the pin only as a spread current. VREFI carries no DC current, so the trip point
+30 mV for about 0.5 us and reaches the pin only as a spread current. VREFI carries no DC current, so the trip point
 does not move. The running sink and the power-down stack stay on the pin side. A slower PBIAS park, tried first,
 made the entry step worse (112 mV at ff in the block deck) and was dropped.
 
