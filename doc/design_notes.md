@@ -389,9 +389,12 @@ These were read from the records and printed peaks of the runs named, on the ext
 - Release from a long power-down (`pd_release` at the three corners, dcc1a1f): the taps and mux nodes peak at 4.35,
   4.10 and 4.62 V in power-down (tt, ss, ff), and the first mux level stays at 1.29 V. The tap reads -0.08, -0.22
   and +0.16 % from its settled value 100 ns after the release from 8.3 V, and each divider MIM sees at most 3.59 V.
-- Stress (`stress --schematic` at ff_3v6_70, b99be3c, 50 ps steps, 18.6 minutes on one core): it ran to the end.
-  The worst gate is the ladder diode xa5 at 4.79 V, the worst MIM 4.04 V, the smallest midpoint margin 1.36 V (mid5),
-  the worst well forward bias 0.597 V after release and 0.289 V in the supply ramp. The VREF stack's bottom node
+- Stress (`stress --schematic` at ff_3v6_70, b99be3c, 50 ps steps, 18.6 minutes on one core): it ran to the end,
+  where the same run on the signed-off divider and comparator (a scratch copy of the tree) stopped at 26.0 us on a
+  time step too small at the old stack's xnvrefpdb. The worst gate is the ladder diode xa5 at 4.79 V, the worst MIM
+  4.04 V and the smallest midpoint margin 1.36 V (mid5). The worst forward bias after release is 0.597 V, at the
+  drain of the bias detector's last pull-up (xpleak6), against 0.598 V in the extracted CI run, and 0.289 V in the
+  supply ramp. The VREF stack's bottom node
   VREFPDC goes 25 mV below VSS at entry, and its upper nodes 6 and 2 mV. The phase rails and stage nodes were seen
   only through these printed peaks, because the bench saves no waveform.
 - Regulation (`reg` at tt_3v3_27, dcc1a1f, last 10 us): TAP over VOUT runs 0.1481 to 0.1538 about a median of
