@@ -397,6 +397,9 @@ These were read from the records and printed peaks of the runs named, on the ext
   supply ramp. The VREF stack's bottom node
   VREFPDC goes 25 mV below VSS at entry, and its upper nodes 6 and 2 mV. The phase rails and stage nodes were seen
   only through these printed peaks, because the bench saves no waveform.
+- Stress on the extracted core (`stress` at the three corners, f0ce224): the worst gate is 4.37, 4.17 and 4.50 V
+  (tt, ss, ff), the smallest midpoint margin 1.35, 1.44 and 1.30 V, the worst well forward bias 0.535, 0.576 and
+  0.597 V, and VREFPDC goes 26, 26 and 25 mV below VSS.
 - Regulation (`reg` at tt_3v3_27, dcc1a1f, last 10 us): TAP over VOUT runs 0.1481 to 0.1538 about a median of
   0.1502, the ends being the spikes at the EN edges noted above. EN makes seven bursts and no runt. The VREF pin
   draws 0.007 to 0.089 uA, 0.057 uA on average, with no spike at the comparator's decisions.
