@@ -192,6 +192,48 @@ def test_response_with_a_missing_reading_fails():
         rejection({0b1000: 8.0})
 
 
+def test_missing_neighbour_reading_fails():
+    # At +0.55 % the bits end on 0110, and 0101 is read only as its neighbour
+    full = divider(0.0055)
+    code, readings = search(full, log=quiet)
+    assert code == 0b0110 and 0b0101 in readings
+    visited = []
+
+    def measure(code):
+        visited.append(code)
+        return None if code == 0b0101 else full(code)
+
+    with pytest.raises(TrimError):
+        search(measure, log=quiet)
+    assert visited[-1] == 0b0101
+
+
+def test_missing_neighbour_reading_fails_in_production_trim():
+    def measure(code, vdd, temp):
+        return None if code == 0b0101 else divider(0.0055)(code)
+
+    with pytest.raises(TrimError):
+        trim_and_hold(measure, (3.3, 27.0), (3.0, -10.0), log=quiet)
+
+
+def scaled_divider(error, gain):
+    """A divider whose output rises by gain times the nominal step per code."""
+    return lambda code: 8.0 * (1 + error) * (1 + gain * (nominal_gain(code) - 1))
+
+
+@pytest.mark.parametrize("gain, rejected", [(0.3, True), (0.7, False)])
+def test_least_gain_either_side(gain, rejected):
+    # Half a step per code divides the two; a bound moved by a factor of 2 either way flips one of them
+    for step in range(-30, 31, 5):
+        error = step * 0.0005
+        code, readings = search(scaled_divider(error, gain), log=quiet)
+        assert response_gain(readings) == pytest.approx(gain * (1 + error), rel=1e-9)
+        reason = rejection(readings)
+        assert (reason is not None) == rejected, (gain, error, readings)
+        if rejected:
+            assert "at least 50 % needed" in reason
+
+
 def test_trim_and_hold_with_a_missing_corner_reading_fails():
     def measure(code, vdd, temp):
         return None if (vdd, temp) == (3.0, -10.0) else divider(0.0)(code)
