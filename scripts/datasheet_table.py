@@ -17,6 +17,9 @@ VIEWS = ("schematic", "extracted", "model")
 # The model runs start-up and the limit cycle at code 1000 only, so it stands beside those benches' rows and no
 # other (not beside trim, which reads the trimmed code)
 MODELLED_BENCHES = ("startup", "reg")
+# The trip bench reads the error before trim at the trim point, at the corner's process only, so that row is labelled
+# with the conditions it was run at instead of the corner's name
+RUN_AT = {"trip_mc.err_untrimmed_pct": "3.3 V, 27 C"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -25,7 +28,7 @@ class TableError(Exception):
 
 
 def spec_rows(path):
-    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    """Every [[spec]] row and [[corner]] table of a configuration and the files it includes, in order."""
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     rows, corners = [], []
@@ -35,8 +38,18 @@ def spec_rows(path):
         rows += included_rows
         corners += included_corners
     rows += config.get("spec", [])
-    corners += [corner["name"] for corner in config.get("corner", [])]
+    corners += config.get("corner", [])
     return rows, corners
+
+
+def corner_label(row, corner):
+    """The corner column's text: the corner's name, or the conditions that the row's bench ran at."""
+    conditions = RUN_AT.get(row["figure"])
+    if conditions is None:
+        return corner["name"]
+    if not corner.get("process"):
+        raise TableError(f"corner {corner['name']} has no process for row {row['name']}")
+    return f"{corner['process']}, {conditions}"
 
 
 def read_values(path):
@@ -100,6 +113,10 @@ class Run:
         """The run's figure for a row at a corner as (text, worst value), or None."""
         if self.view == "model":
             return self.model_figure(row, corner)
+
+        # A model.* figure belongs to the model's view, even when a transistor run printed it
+        if row["figure"].startswith("model."):
+            return None
         found = [(where, value) for where, value in self.values.get(row["name"], [])
                  if where == corner or where.startswith(corner + " ") or where.startswith(corner + ",")]
         if not found:
@@ -208,10 +225,13 @@ def table(rows, all_corners, runs):
         heading += [f"{run.view} ({run.commit})", "margin"]
     lines = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
     empty = []
+    by_name = {corner["name"]: corner for corner in all_corners}
     for row in rows:
-        corners = row.get("corners", all_corners)
+        corners = row.get("corners", list(by_name))
         for corner in corners:
-            cells = [f"{row['name']}", limit_text(row), corner]
+            if corner not in by_name:
+                raise TableError(f"row {row['name']} names corner {corner}, which the configuration lacks")
+            cells = [f"{row['name']}", limit_text(row), corner_label(row, by_name[corner])]
             figures = [run.figure(row, corner) for run in runs]
             if all(found is None for found in figures):
                 empty.append(f"{row['name']} at {corner}")

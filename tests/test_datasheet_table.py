@@ -84,3 +84,75 @@ def test_garbled_bench_log_fails(tmp_path):
     (folder / "command.log").write_text("vmim_max_v = nan\n")
     with pytest.raises(table.TableError):
         table.bench_figures(str(tmp_path), "stress", "tt_3v3_27")
+
+
+# views
+
+MODEL_ROW = {"name": "model_efficiency", "figure": "model.eff_pct", "min": 10}
+STARTUP_ROW = {"name": "startup_time", "figure": "startup.t_7v2_us", "max": 15}
+
+
+def model_run(folder):
+    # A run of the whole configuration holds the model bench's own record beside values.csv
+    path = write_run(folder, [("model_efficiency", "tt_3v3_27", 12.08), ("startup_time", "tt_3v3_27", 7.18)])
+    bench = folder / "spec" / "model" / "tt_3v3_27"
+    bench.mkdir(parents=True)
+    (bench / "command.log").write_text("t_7v2_us = 7.26\neff_pct = 12.08\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_transistor_views_take_no_model_figure(tmp_path, view):
+    table = table_script()
+    run = table.Run(view, model_run(tmp_path), "abc1234", "signoff run")
+    assert run.figure(MODEL_ROW, "tt_3v3_27") is None
+    assert run.figure({**MODEL_ROW, "name": "model_agreement", "figure": "model.startup_err_pct"},
+                      "tt_3v3_27") is None
+    assert run.figure(STARTUP_ROW, "tt_3v3_27") == ("7.180", 7.18)
+
+
+def test_model_view_takes_the_model_figures(tmp_path):
+    table = table_script()
+    run = table.Run("model", model_run(tmp_path), "abc1234", "signoff run")
+    assert run.figure(MODEL_ROW, "tt_3v3_27") == ("12.08", 12.08)
+    assert run.figure(STARTUP_ROW, "tt_3v3_27") == ("7.260", 7.26)
+
+
+def test_model_row_is_empty_under_extracted_in_the_table(tmp_path):
+    table = table_script()
+    values = model_run(tmp_path)
+    runs = [table.Run(view, values, "abc1234", "signoff run") for view in ("extracted", "model")]
+    lines, _ = table.table([MODEL_ROW], [{"name": "tt_3v3_27", "process": "tt"}], runs)
+    assert lines[-1] == "| model_efficiency | at least 10 | tt_3v3_27 | none |  | 12.08 | 2.080 |"
+
+
+# conditions of a row's run
+
+UNTRIMMED_ROW = {"name": "untrimmed_trip_error", "figure": "trip_mc.err_untrimmed_pct", "min": -3.75, "max": 3.75,
+                 "samples": 40, "corners": ["ss_3v0_m10"]}
+SS = {"name": "ss_3v0_m10", "process": "ss", "vdd": 3.0, "temp": -10}
+
+
+def test_untrimmed_error_is_labelled_with_its_conditions(tmp_path):
+    table = table_script()
+    run = table.Run("extracted", str(write_run(tmp_path, [("untrimmed_trip_error", "ss_3v0_m10 sample 1", -1.11),
+                                                          ("untrimmed_trip_error", "ss_3v0_m10 sample 2", 0.95)])),
+                    "abc1234", "signoff run")
+    lines, _ = table.table([UNTRIMMED_ROW], [SS], [run])
+    assert lines[-1].startswith(
+        "| untrimmed_trip_error | -3.75 to 3.75 | ss, 3.3 V, 27 C | -1.110 to 0.950 (2 samples) |")
+    assert table.corner_label({"name": "trimmed", "figure": "trip_mc.err_trimmed_cold_pct"}, SS) == "ss_3v0_m10"
+
+
+def test_corner_without_a_process_fails():
+    table = table_script()
+    with pytest.raises(table.TableError):
+        table.corner_label(UNTRIMMED_ROW, {"name": "ss_3v0_m10"})
+
+
+def test_row_at_an_unknown_corner_fails(tmp_path):
+    table = table_script()
+    values = write_run(tmp_path, [("startup_time", "tt_3v3_27", 7.18)])
+    run = table.Run("extracted", str(values), "abc1234", "signoff run")
+    with pytest.raises(table.TableError):
+        table.table([{**STARTUP_ROW, "corners": ["nokit_corner"]}], [SS], [run])
