@@ -9,7 +9,7 @@ import re
 import sys
 
 MEASURED = pathlib.Path(__file__).with_name("ladder_measured.csv")
-STAGE = ["vt_v", "vt_start_v", "vrev_max_v", "vgate_max_v"]
+STAGE = ["vt_v", "vt_start_v", "vrev_max_v", "vgate_max_v", "vt_current_ua", "vt_start_current_ua"]
 LADDER = ["alpha_t", "cfly_pf", "cpmp_pf", "v_inf_v", "t_7v2_us"]
 COLUMNS = STAGE + LADDER
 REQUIRED = ["tt_3v3_27", "ss_3v0_m10", "ff_3v6_70"]
@@ -36,6 +36,10 @@ STEP_MAX = 0.10
 # Stage count of the measured ladder
 N_BENCH = 5
 
+# Each V_T is read on a copy that must carry its own stage current, in uA, within 2 %
+STAGE_CURRENTS_UA = {"vt_current_ua": 2.0, "vt_start_current_ua": 30.0}
+CURRENT_TOLERANCE = 0.02
+
 
 def fail(message):
     print(f"ladder.py: {message}", file=sys.stderr)
@@ -53,6 +57,18 @@ def read_figures(log, names):
     return values
 
 
+def check_currents(corner, figures):
+    """Refuse a stage run whose metered copy did not carry its own current when V_T was read."""
+    for name, nominal in STAGE_CURRENTS_UA.items():
+        try:
+            current = float(figures[name])
+        except (KeyError, ValueError):
+            fail(f"stage_transfer at {corner}: {name} is missing or not a number")
+        if not abs(current - nominal) <= CURRENT_TOLERANCE * nominal:
+            fail(f"stage_transfer at {corner}: the {nominal:g} uA copy carries {current:.3f} uA at the read")
+    return figures
+
+
 def collect(folders):
     """Gather the figures of signoff runs into one row a view and corner."""
     stage, ladder = {}, {}
@@ -61,7 +77,7 @@ def collect(folders):
             bench, corner = log.parent.parent.name, log.parent.name
             if bench == "stage_transfer":
                 print(f"reading {bench} at {corner}")
-                stage[corner] = read_figures(log, STAGE)
+                stage[corner] = check_currents(corner, read_figures(log, STAGE))
             elif bench in VIEWS:
                 print(f"reading {bench} at {corner} ({VIEWS[bench]})")
                 ladder[(VIEWS[bench], corner)] = read_figures(log, LADDER)

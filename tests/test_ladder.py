@@ -86,3 +86,23 @@ def test_stage_count_from_loaded_headroom():
     # on 1.4 pF, so N = 3 gives 7.56 V and N = 4 gives 9.41 V against the 8.6 V needed
     table = {"ss_3v0_m10": row("3v0", v_inf=12.0)}
     assert ladder.choose_stages(table, 1.4e-12, 1.4) == 4
+
+
+# metered stage currents
+
+def test_stage_run_at_its_own_currents_is_kept():
+    figures = {"vt_v": "0.968", "vt_current_ua": "1.993", "vt_start_current_ua": "29.99"}
+    assert ladder.check_currents("ss_3v0_m10", figures) is figures
+
+
+@pytest.mark.parametrize("low, high", [("0.286", "29.99"), ("1.993", "15.0"), ("4.0", "29.99"), ("-1.993", "29.99")])
+def test_stage_run_off_its_currents_fails(low, high):
+    with pytest.raises(SystemExit):
+        ladder.check_currents("ss_3v0_m10", {"vt_current_ua": low, "vt_start_current_ua": high})
+
+
+@pytest.mark.parametrize("figures", [{"vt_current_ua": "2.0"}, {"vt_current_ua": "nan", "vt_start_current_ua": "30"},
+                                     {"vt_current_ua": "garbled", "vt_start_current_ua": "30"}])
+def test_stage_run_without_a_current_fails(figures):
+    with pytest.raises(SystemExit):
+        ladder.check_currents("tt_3v3_27", figures)
