@@ -17,6 +17,11 @@ module neva_model_tb
   // 100 %.
   localparam real CYCLE_TOLERANCE = 0.03;
 
+  // The same count with alpha_T = 0.05, held well inside alpha_T's own 5 % of the count, so that a node capacitance
+  // without its top plate fails. The flat-V_T ladder starts with its inner nodes below their profile and takes one
+  // to two cycles more to 30 %, so it keeps the ideal ladder's tolerance.
+  localparam real ALPHA_CYCLE_TOLERANCE = 0.02;
+
   // Output against eq. 2.5 on the way up, as a share of the swing; the nodal model's early cycles run up to 1 %
   // ahead, because the closed form assumes that the inner nodes already carry their steady profile
   localparam real SWING_TOLERANCE = 0.02;
@@ -77,30 +82,43 @@ module neva_model_tb
   end
 
   // Ideal ladder parameters
-  real ideal_vdd, ideal_cload, ideal_vinf, ideal_cpmp, ideal_beta, a_of_n;
+  real ideal_vdd, ideal_cload, ideal_vinf, ideal_cpmp, a_of_n;
   real small_cfly;
   real vinf_vt, vinf_alpha, vinf_exact;
+
+  // Closed-form ladders: ideal, with alpha_T, and with a flat V_T, each pre-charged to VDD
+  localparam int FORMS = 3;
+  real form_alpha [0:FORMS-1];
+  real form_vt [0:FORMS-1];
+  real form_vinf [0:FORMS-1];
+  real form_beta [0:FORMS-1];
+  string form_name [0:FORMS-1] = '{"", "_alpha", "_vt"};
   initial begin
     ideal_vdd = 3.3;
     ideal_cload = 20e-12;
     a_of_n = (STAGES % 2 == 0) ? (4.0 * STAGES * STAGES + 3.0 * STAGES + 2.0) / (12.0 * (STAGES + 1))
                                : (4.0 * STAGES * STAGES - STAGES - 3.0) / (12.0 * STAGES);
     ideal_cpmp = a_of_n * 1.4e-12;
-    ideal_beta = 1.0 / (1.0 + 1.4e-12 / (STAGES * (ideal_cload + ideal_cpmp)));
     ideal_vinf = (STAGES + 1) * ideal_vdd;
     small_cfly = ideal_cload / 400.0;
     vinf_vt = 1.0;
     vinf_alpha = 0.05;
     vinf_exact = STAGES * (ideal_vdd / (1.0 + vinf_alpha) - vinf_vt) + ideal_vdd - vinf_vt;
+    form_alpha = '{0.0, vinf_alpha, 0.0};
+    form_vt = '{0.0, 0.0, vinf_vt};
+    for (int c = 0; c < FORMS; c++) begin
+      form_vinf[c] = STAGES * (ideal_vdd / (1.0 + form_alpha[c]) - form_vt[c]) + ideal_vdd - form_vt[c];
+      form_beta[c] = 1.0 / (1.0 + (1.0 + form_alpha[c]) * 1.4e-12 / (STAGES * (ideal_cload + ideal_cpmp)));
+    end
   end
 
   // Shared outputs of the instances
-  logic reached [0:5];
-  real  t_reached [0:5], e_load [0:5], e_pump [0:5], e_drive [0:5], e_comp [0:5];
-  real  vout_mean [0:5], ripple_pp [0:5], vout [0:5], time_now [0:5];
-  int   cycle_count [0:5];
+  logic reached [0:7];
+  real  t_reached [0:7], e_load [0:7], e_pump [0:7], e_drive [0:7], e_comp [0:7];
+  real  vout_mean [0:7], ripple_pp [0:7], vout [0:7], time_now [0:7];
+  int   cycle_count [0:7];
   /* verilator lint_off UNUSEDSIGNAL */
-  logic enable [0:5];
+  logic enable [0:7];
   /* verilator lint_on UNUSEDSIGNAL */
   real  vt_of [0:2];
   assign vt_of[0] = 0.0;
@@ -153,34 +171,59 @@ module neva_model_tb
     .e_comp(e_comp[5]), .cycles, .vout_mean(vout_mean[5]), .ripple_pp(ripple_pp[5]),
     .cycle_count(cycle_count[5]), .vout(vout[5]), .time_now(time_now[5]), .enable(enable[5]));
 
+  // Closed-form ladders with alpha_T, and with a flat V_T, pre-charged to VDD
+  neva_pump #(.STAGES(STAGES)) top_plate (
+    .clk, .rst, .vdd(ideal_vdd), .t_half(50e-9), .c_fly(1.4e-12), .alpha_t(vinf_alpha), .c_out(ideal_cload),
+    .r_load(OPEN), .vt_current(ideal_current), .vt_drop(no_drop), .vt_offset(0.0), .v_start(ideal_vdd),
+    .c_load(ideal_cload), .trip_up(NEVER), .trip_down(0.0), .delay_off(0.0), .delay_on(0.0), .t_wake(0.0),
+    .i_comp_on(0.0), .i_comp_off(0.0), .e_cycle(0.0), .v_target(NEVER), .reached(reached[6]),
+    .t_reached(t_reached[6]), .e_load(e_load[6]), .e_pump(e_pump[6]), .e_drive(e_drive[6]), .e_comp(e_comp[6]),
+    .cycles, .vout_mean(vout_mean[6]), .ripple_pp(ripple_pp[6]), .cycle_count(cycle_count[6]), .vout(vout[6]),
+    .time_now(time_now[6]), .enable(enable[6]));
+
+  neva_pump #(.STAGES(STAGES)) flat_drop (
+    .clk, .rst, .vdd(ideal_vdd), .t_half(50e-9), .c_fly(1.4e-12), .alpha_t(0.0), .c_out(ideal_cload),
+    .r_load(OPEN), .vt_current(ideal_current), .vt_drop(fixed_drop), .vt_offset(0.0), .v_start(ideal_vdd),
+    .c_load(ideal_cload), .trip_up(NEVER), .trip_down(0.0), .delay_off(0.0), .delay_on(0.0), .t_wake(0.0),
+    .i_comp_on(0.0), .i_comp_off(0.0), .e_cycle(0.0), .v_target(NEVER), .reached(reached[7]),
+    .t_reached(t_reached[7]), .e_load(e_load[7]), .e_pump(e_pump[7]), .e_drive(e_drive[7]), .e_comp(e_comp[7]),
+    .cycles, .vout_mean(vout_mean[7]), .ripple_pp(ripple_pp[7]), .cycle_count(cycle_count[7]), .vout(vout[7]),
+    .time_now(time_now[7]), .enable(enable[7]));
+
   // Closed-form bookkeeping
   real  levels [0:3] = '{0.3, 0.5, 0.7, 0.9};
-  int   transfers;
-  int   level_cycle [0:3];
-  real  ideal_last, worst_swing;
+  int   transfers [0:FORMS-1];
+  int   level_cycle [0:FORMS-1][0:3];
+  real  form_last [0:FORMS-1];
+  real  worst_swing [0:FORMS-1];
+  real  form_out [0:FORMS-1];
+  assign form_out[0] = vout[3];
+  assign form_out[1] = vout[6];
+  assign form_out[2] = vout[7];
 
   assign rst = (tick == 0);
 
   always_ff @(posedge clk) begin
-    real closed, deviation;
+    real closed, deviation, swing;
     tick <= tick + 1;
-    if (tick == 0) begin
-      transfers <= 0;
-      ideal_last <= ideal_vdd;
-      worst_swing <= 0.0;
-      for (int k = 0; k < 4; k++) level_cycle[k] <= 0;
-    end else begin
-      // Count output transfers of the ideal ladder, which has no load, so its output moves only on them
-      if (vout[3] != ideal_last) begin
-        closed = ideal_vinf - (ideal_vinf - ideal_vdd) * ideal_beta ** (transfers + 1);
-        deviation = (vout[3] - closed) / (ideal_vinf - ideal_vdd);
+    for (int c = 0; c < FORMS; c++) begin
+      if (tick == 0) begin
+        transfers[c] <= 0;
+        form_last[c] <= ideal_vdd;
+        worst_swing[c] <= 0.0;
+        for (int k = 0; k < 4; k++) level_cycle[c][k] <= 0;
+      end else if (form_out[c] != form_last[c]) begin
+        // Count output transfers; with no load the output moves only on them
+        swing = form_vinf[c] - ideal_vdd;
+        closed = form_vinf[c] - swing * form_beta[c] ** (transfers[c] + 1);
+        deviation = (form_out[c] - closed) / swing;
         if (deviation < 0.0) deviation = -deviation;
-        if (deviation > worst_swing) worst_swing <= deviation;
+        if (deviation > worst_swing[c]) worst_swing[c] <= deviation;
         for (int k = 0; k < 4; k++)
-          if (level_cycle[k] == 0 && vout[3] >= ideal_vdd + levels[k] * (ideal_vinf - ideal_vdd))
-            level_cycle[k] <= transfers + 1;
-        transfers <= transfers + 1;
-        ideal_last <= vout[3];
+          if (level_cycle[c][k] == 0 && form_out[c] >= ideal_vdd + levels[k] * swing)
+            level_cycle[c][k] <= transfers[c] + 1;
+        transfers[c] <= transfers[c] + 1;
+        form_last[c] <= form_out[c];
       end
     end
     if (tick == ticks) finish_run();
@@ -213,18 +256,21 @@ module neva_model_tb
   endtask
 
   task automatic finish_run();
-    real expected, ideal_eff, model_eff;
+    real expected, tolerance, ideal_eff, model_eff;
     string label [0:2] = '{"", "_vt_low", "_vt_high"};
 
     // Hold the model to the closed form
-    for (int k = 0; k < 4; k++) begin
-      expected = $ln(1.0 - levels[k]) / $ln(ideal_beta);
-      check($sformatf("closed_form_cycles_%0d", $rtoi(100 * levels[k] + 0.5)),
-            level_cycle[k] > 0 && magnitude(level_cycle[k] - expected) <= CYCLE_TOLERANCE * expected + 1.0,
-            $sformatf("model %0d, eq. 2.6 %.2f", level_cycle[k], expected));
+    for (int c = 0; c < FORMS; c++) begin
+      tolerance = (c == 1) ? ALPHA_CYCLE_TOLERANCE : CYCLE_TOLERANCE;
+      for (int k = 0; k < 4; k++) begin
+        expected = $ln(1.0 - levels[k]) / $ln(form_beta[c]);
+        check($sformatf("closed_form%s_cycles_%0d", form_name[c], $rtoi(100 * levels[k] + 0.5)),
+              level_cycle[c][k] > 0 && magnitude(level_cycle[c][k] - expected) <= tolerance * expected + 1.0,
+              $sformatf("model %0d, eq. 2.6 %.2f", level_cycle[c][k], expected));
+      end
+      check($sformatf("closed_form%s_output", form_name[c]), worst_swing[c] <= SWING_TOLERANCE,
+            $sformatf("worst %.4f of the swing over %0d cycles", worst_swing[c], transfers[c]));
     end
-    check("closed_form_output", worst_swing <= SWING_TOLERANCE,
-          $sformatf("worst %.4f of the swing over %0d cycles", worst_swing, transfers));
     check("open_loop_output", magnitude(vout[4] - vinf_exact) <= VINF_TOLERANCE_V,
           $sformatf("model %.4f V, eq. 2.5 %.4f V", vout[4], vinf_exact));
     ideal_eff = (e_load[5] > 0.0) ? e_load[5] / e_pump[5] : 0.0;
