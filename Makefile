@@ -4,22 +4,32 @@ CONFIG := signoff/neva_bias.toml
 CORNER ?= tt_3v3_27
 PYTHON ?= python3
 
-.PHONY: all build sizing layout model model-test model-sweep typical test signoff blocks crossings limit-cycle datasheet clean
+SETUP := build/setup.done
+
+.PHONY: all setup build sizing layout model model-test model-sweep typical test signoff blocks crossings limit-cycle datasheet clean
 
 all: build test
 
+# Verilator and the Python packages, installed once where the machine lacks them
+setup: $(SETUP)
+
+$(SETUP): requirements.txt scripts/setup.sh scripts/requirements_met.py
+	sh scripts/setup.sh
+	mkdir -p build
+	touch $@
+
 build: sizing layout model
 
-sizing:
+sizing: $(SETUP)
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay_table.py
 
 # drawn core
-layout:
+layout: $(SETUP)
 	$(PYTHON) layout/neva_core.py --out build/gds/neva_core.gds
 
 # real-number pump model, built by Verilator
-model:
+model: $(SETUP)
 	$(PYTHON) -m measure.model build build/model
 
 # closed-form checks of the model and its V_T spread at typical values
@@ -27,27 +37,27 @@ model-test: model
 	build/model/obj_n5/neva_model
 
 # start-up and efficiency over stage count, flyer, supply and temperature, written to doc/model_sweep.md
-model-sweep:
+model-sweep: layout
 	$(PYTHON) scripts/model_sweep.py --out doc/model_sweep.md
 
-# start-up and regulation at typical, figures printed and a plot written
-typical:
+# start-up and regulation at typical, figures printed and a plot written to build/typical.png
+typical: layout
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 	signoff sim $(CONFIG) reg --corner $(CORNER)
-	$(PYTHON) scripts/plot_typical.py --corner $(CORNER) --out doc/typical.png
+	$(PYTHON) scripts/plot_typical.py --corner $(CORNER) --out build/typical.png
 
-test: model-test
+test: $(SETUP) model-test
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # crossing runs of each block's shortest bench, recorded in doc/crossings.md
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py --out doc/crossings.md
 
 # regulation limit cycle at the three corners, plotted to doc/limit_cycle.png
-limit-cycle:
+limit-cycle: layout
 	signoff sim $(CONFIG) reg --corner tt_3v3_27,ss_3v0_m10,ff_3v6_70 -j 3
 	$(PYTHON) scripts/plot_datasheet.py --only limit_cycle --reg build/signoff/neva_bias.sim.reg
 

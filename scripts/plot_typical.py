@@ -22,7 +22,7 @@ def record(bench, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_3v3_27")
-    parser.add_argument("--out", default="doc/typical.png")
+    parser.add_argument("--out", default="build/typical.png")
     args = parser.parse_args()
 
     try:
@@ -46,6 +46,7 @@ def main():
     enable.plot(reg["time"][last] * 1e6, reg["v(xdut.en)"][last], color="tab:orange", linewidth=0.6)
     enable.set_ylabel("EN (V)")
     figure.tight_layout()
+    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     figure.savefig(args.out, dpi=90)
     print(f"plot: wrote {args.out}")
     return 0

@@ -1,0 +1,35 @@
+"""Check that every package of a requirements file can be imported"""
+
+import importlib.util
+import re
+import sys
+
+
+def missing(lines):
+    """Names of the required packages that Python cannot find; each name is also its module's."""
+    absent = []
+    for line in lines:
+        name = re.split(r"[\s<>=!~;\[#]", line.strip(), maxsplit=1)[0]
+        if name and importlib.util.find_spec(name.replace("-", "_")) is None:
+            absent.append(name)
+    return absent
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: requirements_met.py REQUIREMENTS", file=sys.stderr)
+        return 2
+    try:
+        with open(sys.argv[1]) as handle:
+            absent = missing(handle)
+    except OSError as error:
+        print(f"requirements_met: {error}", file=sys.stderr)
+        return 2
+    if absent:
+        print(f"requirements_met: missing {', '.join(absent)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
