@@ -42,9 +42,8 @@ model-sweep: layout
 
 # start-up and regulation at typical, figures printed and a plot written to build/typical.png
 typical: layout
-	signoff sim $(CONFIG) startup --corner $(CORNER)
-	signoff sim $(CONFIG) reg --corner $(CORNER)
-	$(PYTHON) scripts/plot_typical.py --corner $(CORNER) --out build/typical.png
+	signoff sim $(CONFIG) startup reg --corner $(CORNER) -j 2 --out build/typical
+	$(PYTHON) scripts/plot_typical.py --corner $(CORNER) --run build/typical --out build/typical.png
 
 test: $(SETUP) model-test
 	$(PYTHON) -m pytest -q

@@ -15,19 +15,21 @@ from measure.post import release_time  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 
 
-def record(bench, corner):
-    return os.path.join("build", "signoff", f"neva_bias.sim.{bench}", "spec", bench, corner, f"{bench}.txt")
+def record(run, bench, corner):
+    return os.path.join(run, "spec", bench, corner, f"{bench}.txt")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_3v3_27")
+    parser.add_argument("--run", default="build/typical",
+                        help="signoff sim --out folder of the startup and reg benches")
     parser.add_argument("--out", default="build/typical.png")
     args = parser.parse_args()
 
     try:
-        startup = read_table(record("startup", args.corner), ["time", "v(vout)", "v(vdd)", "v(pd)"])
-        reg = read_table(record("reg", args.corner), ["time", "v(vout)", "v(xdut.en)"])
+        startup = read_table(record(args.run, "startup", args.corner), ["time", "v(vout)", "v(vdd)", "v(pd)"])
+        reg = read_table(record(args.run, "reg", args.corner), ["time", "v(vout)", "v(xdut.en)"])
         release = release_time(startup)
     except MeasureError as error:
         print(f"plot: {error}; run the startup and reg benches first", file=sys.stderr)

@@ -308,3 +308,45 @@ These were read from the records of the runs named, on the extracted core unless
 - Reversed taps (trip deck, sample 7 at ss, code 1110, wide triangle): TAP runs 1.13 to 1.36 V over the ramp, and EN
   falls at VOUT 7.706 V and rises at 7.616 V.
 
+
+## The 2 uA transfer copy had not settled
+
+`stage_transfer` read V_T at 4.9 us on its 2 uA copy, whose 10 pF reservoir starts from a guessed level. At ss the
+guess (4 VDD - 2.5 V, 9.5 V) lies 1.3 V above the settled 8.16 V, so the diode carried only 0.29 uA at the read and
+the bench gave 1.012 V for a drop that settles at 1.148 V. The reservoir then discharges with a time constant of
+about 2.5 us. Each copy now has a current meter in series with its diode, the run lasts 20 us, and V_T is read
+where the last transfer half period ends after 19.85 us. There the meters read 2.00 uA and 30.0 uA at every corner
+(1.998 to 2.001 uA on the 2 uA copy), and `sizing/ladder.py --collect` refuses a run whose copy is more than 2 %
+off its current. V_T at 2 uA moved from 0.968, 1.012 and 0.848 V to 1.004, 1.148 and 0.859 V at tt, ss and ff
+(and from 0.995 to 1.114 V at ss with capacitance low). At ss it now agrees with the V_T that fits the open ladder's own
+V_inf (1.145 V schematic, 1.152 V extracted), so the headroom rule gives the same answer as before (N = 5, 9.74 V
+loaded on the extracted core). The reservoir's start level was left as it was, because the meter now proves the
+current, and a better guess would differ by corner.
+
+## The model passed its checks without the top plate on its nodes
+
+The model's closed-form checks ran at alpha_T = 0 only, and the open-loop check at alpha_T = 0.05 reads only
+V_inf, which does not depend on the node capacitance. A copy of the model with (1 + alpha_T) dropped from every
+stage node's capacitance passed every check while t_7v2 at typical moved from 6.77 to 6.99 us. The testbench now
+also counts cycles on a ladder with alpha_T = 0.05 and on one with a flat V_T of 1 V, against the closed form with
+beta = 1 / (1 + (1 + alpha_T) C_fly / (N C_OUT)). With the same mutation the alpha_T ladder needs 55, 96 and 184
+cycles to 50, 70 and 90 % of the swing against 52.6, 91.3 and 174.6, and three checks fail. The flat-V_T ladder
+starts with its inner nodes below their profile and reaches 30 % two cycles late (30 against 28.4), so it keeps
+the 3 % tolerance of the ideal ladder, and the alpha_T ladder has 2 %.
+
+## The reversed-taps part was caught only by spread
+
+With the trim mux's taps reversed, the best-of-all rule keeps code 1000, one step low, and production trim rejects
+the part, but no row read the rejection. The fault failed trimmed_trip_error_cold only because 3 of 40 samples
+left +-1 % through mismatch, and its rerun of 40 trip samples on one core took 25 minutes. The trim bench and
+trip_mc print trim_rejected, and two rows now hold them to 0: trim_accepted at every corner and trim_yield over
+the 40 samples at ss. The fault is aimed at trim_accepted.
+
+## make typical stopped on a fresh clone
+
+`make typical` simulated the configuration before anything had drawn the core, so every bench read "there is no
+file build/gds/neva_core.gds", and the target wrote its plot into doc/. CI passed only because it ran `make build`
+first. Every target that simulates now depends on `layout`, the plot goes to build/typical.png, and a `setup`
+target installs Verilator and the packages of requirements.txt where the machine lacks them, once, behind the
+stamp build/setup.done. On this machine matplotlib was missing, which `make typical` would have met at its plot.
+CI now runs `make typical` first, on its clean tree.
