@@ -350,3 +350,22 @@ first. Every target that simulates now depends on `layout`, the plot goes to bui
 target installs Verilator and the packages of requirements.txt where the machine lacks them, once, behind the
 stamp build/setup.done. On this machine matplotlib was missing, which `make typical` would have met at its plot.
 CI now runs `make typical` first, on its clean tree.
+
+## Inner nodes of the review runs
+
+- Transfer bench (`stage_transfer` at ss, scratch copy of the deck at 4bff3ff with its nodes written out, last
+  microsecond of 20 us): on the 2 uA copy A swings 4.76 to 7.71 V and B 6.40 to 9.37 V while C holds 8.16 to
+  8.17 V. The diode's well follows the higher of its nodes to within 0.34 V. The meter averages 2.00 uA, with
+  peaks of 25.6 uA during the transfer and -9.4 uA at the rail edges, where it charges the devices' own
+  capacitance. On the 30 uA copy A swings 3.57 to 6.01 V, B 2.98 to 6.51 V and C 4.35 to 4.53 V, the well stays
+  within 0.12 V of the higher node, and the meter peaks at 122 uA. PH1 and PH2 swing from -4 mV to 3.00 V and are
+  never above 10 % of VDD together. P1 overshoots to 3.10 V.
+- Trim bench on the reversed-taps fault (faulted copy of the signoff run at 0a2d1c4, tt): each reading lets go at
+  its code's nominal level plus 50 mV (8.07 to 8.35 V) and settles into limit cycles at 7.97, 7.82, 7.74 and
+  7.71 V for codes 1000, 1100, 1110 and 1111, with 19 to 24 clean EN bursts in each 40 us record. The part
+  regulates normally at every code, only in reverse order, so the rejection is the one figure that reads it.
+- Model testbench (`make model-test` at 2d4e7a7): only the outputs of the closed-form ladders were read (cycle
+  counts above); the stage nodes of the model were not printed.
+- `make typical` on a clean clone at a064fc1: start-up 7.18 us and efficiency 12.55 %, regulation at 8.024 V with
+  1.38 % ripple and 27.8 uA, and no EN runt, as in the CI run at 5255376. The plot shows EN bursts of about
+  0.2 us every 1.5 us, each lifting VOUT from 7.965 to 8.065 V.
