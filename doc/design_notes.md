@@ -340,7 +340,12 @@ With the trim mux's taps reversed, the best-of-all rule keeps code 1000, one ste
 the part, but no row read the rejection. The fault failed trimmed_trip_error_cold only because 3 of 40 samples
 left +-1 % through mismatch, and its rerun of 40 trip samples on one core took 25 minutes. The trim bench and
 trip_mc print trim_rejected, and two rows now hold them to 0: trim_accepted at every corner and trim_yield over
-the 40 samples at ss. The fault is aimed at trim_accepted.
+the 40 samples at ss. The fault is aimed at trim_accepted. In its copy the output fell by 38.1 mV per code over
+the four readings at each corner, trim rejected the part at all three, and the row failed. That rerun took 1788 s
+on one core (`signoff run --only faults -j 1` on a copy of the configuration with this fault alone), about 10
+minutes a corner, so it saves time only where the faults check runs the corners side by side. With -j 2 the check
+ran two corners at once and the faulted copy took 1088 s. The clean design's trim bench accepted the part at every corner, and all 40 trip samples at ss
+were accepted (trim_yield, 0 of 40 rejected, 23 minutes on one core).
 
 ## make typical stopped on a fresh clone
 
