@@ -477,3 +477,69 @@ These were read from the records and printed peaks of the runs named, on the ext
   0.1502, the ends being the spikes at the EN edges noted above. EN makes seven bursts and no runt. The VREF pin
   draws 0.007 to 0.089 uA, 0.057 uA on average, with no spike at the comparator's decisions.
 - Start-up (`startup` at tt_3v3_27, dcc1a1f): only the printed figures were read.
+
+## The 2 uA transfer copy had not settled
+
+`stage_transfer` read V_T at 4.9 us on its 2 uA copy, whose 10 pF reservoir starts from a guessed level. At ss the
+guess (4 VDD - 2.5 V, 9.5 V) lies 1.3 V above the settled 8.16 V, so the diode carried only 0.29 uA at the read and
+the bench gave 1.012 V for a drop that settles at 1.148 V. The reservoir then discharges with a time constant of
+about 2.5 us. Each copy now has a current meter in series with its diode, the run lasts 20 us, and V_T is read
+where the last transfer half period ends after 19.85 us. There the meters read 2.00 uA and 30.0 uA at every corner
+(1.998 to 2.001 uA on the 2 uA copy), and `sizing/ladder.py --collect` refuses a run whose copy is more than 2 %
+off its current. V_T at 2 uA moved from 0.968, 1.012 and 0.848 V to 1.004, 1.148 and 0.859 V at tt, ss and ff
+(and from 0.995 to 1.114 V at ss with capacitance low). At ss it now agrees with the V_T that fits the open ladder's own
+V_inf (1.145 V schematic, 1.152 V extracted), so the headroom rule gives the same answer as before (N = 5, 9.74 V
+loaded on the extracted core). The reservoir's start level was left as it was, because the meter now proves the
+current, and a better guess would differ by corner.
+
+## The model passed its checks without the top plate on its nodes
+
+The model's closed-form checks ran at alpha_T = 0 only, and the open-loop check at alpha_T = 0.05 reads only
+V_inf, which does not depend on the node capacitance. A copy of the model with (1 + alpha_T) dropped from every
+stage node's capacitance passed every check while t_7v2 at typical moved from 6.77 to 6.99 us. The testbench now
+also counts cycles on a ladder with alpha_T = 0.05 and on one with a flat V_T of 1 V, against the closed form with
+beta = 1 / (1 + (1 + alpha_T) C_fly / (N C_OUT)). With the same mutation the alpha_T ladder needs 55, 96 and 184
+cycles to 50, 70 and 90 % of the swing against 52.6, 91.3 and 174.6, and three checks fail. The flat-V_T ladder
+starts with its inner nodes below their profile and reaches 30 % two cycles late (30 against 28.4), so it keeps
+the 3 % tolerance of the ideal ladder, and the alpha_T ladder has 2 %.
+
+## The reversed-taps part was caught only by spread
+
+With the trim mux's taps reversed, the best-of-all rule keeps code 1000, one step low, and production trim rejects
+the part, but no row read the rejection. The fault failed trimmed_trip_error_cold only because 3 of 40 samples
+left +-1 % through mismatch, and its rerun of 40 trip samples on one core took 25 minutes. The trim bench and
+trip_mc print trim_rejected, and two rows now hold them to 0: trim_accepted at every corner and trim_yield over
+the 40 samples at ss. The fault is aimed at trim_accepted. In its copy the output fell by 38.1 mV per code over
+the four readings at each corner, trim rejected the part at all three, and the row failed. That rerun took 1788 s
+on one core (`signoff run --only faults -j 1` on a copy of the configuration with this fault alone), about 10
+minutes a corner, so it saves time only where the faults check runs the corners side by side. With -j 2 the check
+ran two corners at once and the faulted copy took 1088 s. The clean design's trim bench accepted the part at every corner, and all 40 trip samples at ss
+were accepted (trim_yield, 0 of 40 rejected, 23 minutes on one core).
+
+## make typical stopped on a fresh clone
+
+`make typical` simulated the configuration before anything had drawn the core, so every bench read "there is no
+file build/gds/neva_core.gds", and the target wrote its plot into doc/. CI passed only because it ran `make build`
+first. Every target that simulates now depends on `layout`, the plot goes to build/typical.png, and a `setup`
+target installs Verilator and the packages of requirements.txt where the machine lacks them, once, behind the
+stamp build/setup.done. On this machine matplotlib was missing, which `make typical` would have met at its plot.
+CI now runs `make typical` first, on its clean tree.
+
+## Inner nodes of the review runs
+
+- Transfer bench (`stage_transfer` at ss, scratch copy of the deck at 4bff3ff with its nodes written out, last
+  microsecond of 20 us): on the 2 uA copy A swings 4.76 to 7.71 V and B 6.40 to 9.37 V while C holds 8.16 to
+  8.17 V. The diode's well follows the higher of its nodes to within 0.34 V. The meter averages 2.00 uA, with
+  peaks of 25.6 uA during the transfer and -9.4 uA at the rail edges, where it charges the devices' own
+  capacitance. On the 30 uA copy A swings 3.57 to 6.01 V, B 2.98 to 6.51 V and C 4.35 to 4.53 V, the well stays
+  within 0.12 V of the higher node, and the meter peaks at 122 uA. PH1 and PH2 swing from -4 mV to 3.00 V and are
+  never above 10 % of VDD together. P1 overshoots to 3.10 V.
+- Trim bench on the reversed-taps fault (faulted copy of the signoff run at 0a2d1c4, tt): each reading lets go at
+  its code's nominal level plus 50 mV (8.07 to 8.35 V) and settles into limit cycles at 7.97, 7.82, 7.74 and
+  7.71 V for codes 1000, 1100, 1110 and 1111, with 19 to 24 clean EN bursts in each 40 us record. The part
+  regulates normally at every code, only in reverse order, so the rejection is the one figure that reads it.
+- Model testbench (`make model-test` at 2d4e7a7): only the outputs of the closed-form ladders were read (cycle
+  counts above); the stage nodes of the model were not printed.
+- `make typical` on a clean clone at a064fc1: start-up 7.18 us and efficiency 12.55 %, regulation at 8.024 V with
+  1.38 % ripple and 27.8 uA, and no EN runt, as in the CI run at 5255376. The plot shows EN bursts of about
+  0.2 us every 1.5 us, each lifting VOUT from 7.965 to 8.065 V.
