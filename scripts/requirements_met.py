@@ -1,16 +1,24 @@
-"""Check that every package of a requirements file can be imported"""
+"""Check that every package of a requirements file is installed"""
 
-import importlib.util
+import importlib.metadata
 import re
 import sys
 
 
 def missing(lines):
-    """Names of the required packages that Python cannot find; each name is also its module's."""
+    """Names of the required distributions that are not installed.
+
+    Installed distributions are looked up by name, not by module, because some install a module of another name
+    (pillow installs PIL).
+    """
     absent = []
     for line in lines:
         name = re.split(r"[\s<>=!~;\[#]", line.strip(), maxsplit=1)[0]
-        if name and importlib.util.find_spec(name.replace("-", "_")) is None:
+        if not name:
+            continue
+        try:
+            importlib.metadata.distribution(name)
+        except importlib.metadata.PackageNotFoundError:
             absent.append(name)
     return absent
 

@@ -21,6 +21,11 @@ def test_present_and_missing_packages():
     assert met.missing(["pytest\n", "numpy\n"]) == []
 
 
+def test_distribution_with_another_module_name():
+    met = checker()
+    assert met.missing(["pillow\n", "Pillow\n"]) == []
+
+
 def test_versions_comments_and_blank_lines():
     met = checker()
     lines = ["# tools\n", "\n", "numpy>=1.20\n", "pytest == 7.0 ; python_version > '3'\n", "nokit-package[extra]\n"]
