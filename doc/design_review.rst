@@ -4,7 +4,9 @@ NEVA-BIAS design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements
 and the plan; they worked each case by calculation, without simulation (R1 to R9). The first transistor cut was then
 reviewed by reading each netlist and bench and by running copies of the benches with more nodes saved (D1 to D11),
-and the revised plan by calculation once more (E1 to E5). S1 was found by reading the plan against the
+and the revised plan by calculation once more (E1 to E5). The signed-off macro was reviewed in three views (the
+circuits and benches with copies of the decks at ff and ss and more nodes saved, the drawn core and its extraction,
+and the model, trim code, tests and datasheet with mutations on copies), which gave G1 to G12. S1 was found by reading the plan against the
 specification and then simulated on the divider's own bench. Each row gives the failing case, the fix taken into
 the design, and the bench, row or test that covers it. Rows of the project's own are named as in
 ``signoff/neva_bias.toml``; "CI" means that ``.ci/run`` runs the bench at every corner named, and "block bench"
@@ -173,7 +175,7 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
        is still held at the code that it kept, so ``trip_mc`` prints its trimmed error and trim_rejected = 1. A
        trip outside its code's window is read again out to 8.0 V +-9 % on its side, and a run whose TAP falls below
        0.5 V is read again at 2 ns steps.
-     - CI: the fault trim_taps_reversed (``trip_mc``, 40 samples at ss). ``tests/test_trim.py`` (reversed
+     - CI: the fault trim_taps_reversed, now aimed at trim_accepted (G9). ``tests/test_trim.py`` (reversed
        responses rejected with their reason, normal ones accepted from -3.75 to +3.75 %, readings in both orders,
        missing readings, the trip bench's second readings).
    * - E3
@@ -194,3 +196,94 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - 50 ps steps at ff only; adaptive steps elsewhere. One recorded run at ff found the adaptive peaks 8.4 mV
        above the 50 ps ones.
      - CI's wall time, recorded in the README.
+   * - G1
+     - At ff in power-down the VREF pin sank 1.48 uA through the comparator's clearing stack, so the macro drew
+       1.77 uA against the 1 uA row, and the switched device's channel charge kicked its drain to +5.21 V at entry
+       and -0.62 V at release. The schematic stress run at ff stopped on that node.
+     - fails a locked row as the user measures it
+     - Three 0.42/20 nfets whose gates sit on the filtered reference, over a 0.42/0.5 switch at the VSS end: 32 to
+       62 nA from the pin. Every supply figure (pd, reg, startup) counts the VDD, IBIAS and VREF pins.
+     - CI: ``pd`` at ff with the VREF pin metered (row power_down_current, 0.336 uA before CI), ``stress`` (row
+       reference_stack_excursion, the stack's nodes 25 to 26 mV past a rail). The schematic stress run at ff now
+       completes (design notes).
+   * - G2
+     - At release the mux closed while the park gate still joined TAP to VREF and before the foot fell, so TAP
+       jumped to 1.99 V and the VREF pin to 1.30 V (+8 %) at ff.
+     - kicks a reference that the user may share
+     - Release and entry are ordered by the signals: the divider's PARK falls, the foot switch closes, and the mux
+       closes once the foot is sensed low; entry runs in reverse. The mux's first level opens with the last, and the
+       comparator's reference side is fed through 100 kOhm and 2 pF.
+     - CI: ``pd_pulse`` and ``pd_release`` at every corner (rows reference_pin_step_pulse and
+       reference_pin_step_release, at most 12 mV).
+   * - G3
+     - At ff the foot's step at power-down entry reached VOUT through C_top: +0.18 V from a ripple peak, 8.58 V at
+       code 1111.
+     - a step on the transducer bias at every power-down edge
+     - The foot clamp is a 0.42/20 pfet, so the foot rises over about 2 us and its charge is lost in VOUT's decay.
+     - CI: ``pd_pulse`` enters at the fall of EN and reads the peak from entry on (rows power_down_entry_rise and
+       power_down_pulse_peak). The code-1111 case at ff is recorded in ``doc/block_benches.md`` (rise 29 mV, peak
+       8.384 V).
+   * - G4
+     - The extractor counted met4 over met3 through each MIM's top plate, 854 of the core's 1,429 fF of wiring.
+     - every extracted bench saw each flyer about 4 % large
+     - The top plates carry met4 or met5 strips. A stacked pair's midpoint plate must be whole and still reads 123
+       to 125 fF to its rail, in parallel with the lower MIM.
+     - ``core_open`` before and after (README, Layout), the core's extraction in ``signoff/neva_core.toml``.
+   * - G5
+     - The one-row core had stage-node tracks of up to 278 um, extracted alpha_T 0.057 against 0.023 on the
+       schematic, and half its area held only tracks.
+     - costs efficiency and area
+     - Flyer units in two rows with the rails and the stages between them, each stage beside its flyer, and the
+       series pairs stacked (cap_mim_m3_2 over cap_mim_m3_1). 10,900 um2 and alpha_T 0.045 at tt; the 0.035 goal
+       is missed and listed in ``signoff/pending``.
+     - ``core_open`` and ``startup`` before and after (README, Layout; design notes, efficiency attempts).
+   * - G6
+     - The six p-tap rings reached VSS through one via1, and deleting it left LVS clean, because Magic joins every
+       p-tap through the substrate.
+     - the guard of wells at up to 10 V rested on one unchecked cut
+     - Every guard ring is tied to a VSS bar by a via1 array, and every via has at least two cuts.
+     - ``tests/test_guard_rings.py`` (klayout.db, no substrate connection), with the deliberate test bug
+       ``tests/cases/stage4_ring_untied.patch``, which the test applies to a copy and must catch.
+   * - G7
+     - About 60 lines of the layout script drew nothing (well bootstraps and balance devices), so they were in no
+       DRC or LVS run.
+     - dead code
+     - The dead code is deleted and each stage is placed explicitly beside its flyer.
+     - CI: DRC and LVS of what is drawn (``signoff/neva_core.toml``), and the layout fault flyer_on_wrong_rail.
+   * - G8
+     - The datasheet's table generator put the model's efficiency and agreement under the extracted view.
+     - a figure that names the wrong view
+     - Views other than the model take no model figure.
+     - ``tests/test_datasheet_table.py``.
+   * - G9
+     - The reversed-taps fault was caught only by the spread of 40 mismatch samples, although production trim
+       rejected every one, and its rerun took 25 of CI's 49 minutes.
+     - a fault caught by chance
+     - ``trim`` and ``trip_mc`` print trim_rejected; row trim_yield holds it at 0 over the 40 samples at ss and row
+       trim_accepted at every corner, and the fault is aimed at trim_accepted.
+     - CI: the fault trim_taps_reversed (the output falls 38.1 mV per code and trim rejects the part at every
+       corner).
+   * - G10
+     - The model is the half-cycle nodal model and never takes C_PMP, yet the documents said it did; dropping
+       (1 + alpha_T) from the node capacitance passed every testbench check.
+     - a third of the agreement budget unguarded
+     - Closed-form checks at alpha_T = 0.05 and at a flat V_T of 1 V. The model's guide, the README and the
+       project's rows say what the model takes. The locked model_agreement row's text still names C_PMP.
+     - ``make model-test`` (the mutation fails three checks, design notes).
+   * - G11
+     - The trim tests had no missing neighbour reading, and the least-gain rejection survived a factor of 2.
+     - tests weaker than R6 claims
+     - A missing neighbour at +0.55 % (code 0101) must fail; gains of 0.3 and 0.7 are rejected and accepted.
+     - ``tests/test_trim.py``.
+   * - G12
+     - On a fresh clone ``make typical`` stopped at once, because it did not build the layout, and it wrote its
+       plot into ``doc/``.
+     - the main job failed on a fresh machine
+     - Every target that simulates builds the layout first; the typical plot goes to ``build/typical.png``; a
+       set-up step installs Verilator and the Python packages where the machine lacks them.
+     - CI: ``.ci/run`` runs ``make typical`` on a clean clone of the commit.
+
+The same review's minor findings are mended: the open items of the README and the datasheet follow
+``signoff/pending``, the datasheet's trip centre follows its own endpoints, and the untrimmed trip error is labelled
+with the conditions it was run at (ss process, 3.3 V and 27 C). On release with VOUT above its target, EN still
+rises for about 80 ns while the comparator's bias starts; VOUT does not move, and no change was made.

@@ -356,6 +356,42 @@ core_loaded_output at every corner (worst 10.22 V at ss against the 8.6 V limit)
 meets gate_oxide (4.68 V at ff), flyer_voltage (worst 4.04 V), midpoint_margin (least 1.31 V) and both well rows,
 and `startup` at ss reaches 7.2 V in 9.59 us.
 
+## The comparator's low clamp carried the whole tail through start-up
+
+The third attempt at the stretch row is from the comparator's side. During start-up TAP sits far below VREF, so
+the whole 4 uA tail flows through the feedback-side input device, and the mirror pulls the first-stage output FIRST
+down with all of it. The low clamp (XNCLAMPLOW, a follower from VDD) then supplied those 4 uA to hold FIRST at its
+clamp level for the whole start-up, although the clamp is only needed near the trip point. Run with the whole
+tail at one eighth as a bound (a cell edit on a scratch copy, not kept, because the regulation decisions need the
+tail), the startup bench at tt gave 13.01 % against 12.55 % on the landed core. The clamp now takes its current
+through a PMOS limit of 0.5 uA mirrored from PBIAS (XPCLAMPLIMIT), so in start-up FIRST falls to about 26 mV and the
+limit saturates, and near the trip the clamp works as before.
+
+| view | commit | efficiency at tt (%) | t_7v2 at tt (us) | VDD energy to 7.2 V (nJ) |
+|---|---|---|---|---|
+| landed core, landed comparator | 34854ef | 12.55 | 7.181 | 4.084 |
+| landed core, clamp limit | 212204b | 12.80 | 7.181 | 4.001 |
+| landed core, tail at one eighth (bound, not kept) | scratch copy of 34854ef | 13.01 | 7.082 | 3.936 |
+| stacked core, clamp limit, power-down order | 6700302 | 13.33 | 7.161 | 3.840 |
+
+All figures are from `signoff sim signoff/neva_bias.toml startup --corner tt_3v3_27` with the core extracted and
+the other blocks as schematics. The limit costs the comparator 1.0 to 1.4 ns of its rising delay (comp_delay at
+212204b against 34854ef: 41.0 against 40.0 ns at ss, 48.0 against 46.6 ns at ff, 43.0 against 42.0 ns at tt),
+and its falling delay and its currents at 12.5 mV of overdrive are unchanged. The reg bench at tt and ff read the
+same mean, ripple and runts within 0.2 mV and 0.001 %. A start-up mode that also cut the tail was not built: it
+needs a state (a latch set by power-down, or a timer on EN) that every bench starting from an operating point with
+PD low (trip_mc, comp_offset_mc, div_step and the model's comparator deck) would leave undefined, and the bound
+shows that it would give at most another 0.2 points.
+
+With the three attempts the extracted efficiency at tt is 13.33 %, short of the redraw's 13.5 % goal and of the
+14 % stretch row, which needs 0.19 nJ less. Both stay in `signoff/pending`.
+
+On the inner nodes of the startup bench at tt with the clamp limit (212204b, FIRST, CLAMPSUPPLY, MIRROR, RUN, EN
+and TAP saved in a scratch copy of the deck): from 0.4 us after release FIRST sits at 26 mV and CLAMPSUPPLY at
+34 mV, MIRROR at 1.21 V and RUN at VDD. FIRST leaves the floor about 0.6 us before the first trip, while TAP is
+still some 50 mV below VREF, and reaches its clamp level before EN falls at 60.7 us (VOUT peaks at 8.12 V). In
+regulation CLAMPSUPPLY stays at VDD except for dips of a few nanoseconds at the EN edges, and MIRROR sits at 1.06 V.
+
 ## Inner nodes of the redrawn core
 
 These were read on the extracted core with the stacked pairs (403a07f).
