@@ -25,14 +25,20 @@ HOLD_S = 2e-6
 WIDE_WINDOW = 0.09
 
 # Newton can still jump onto the kit resistor's false branch at 5 ns steps (TAP at -0.64 V, VOUT 0.5 V above its
-# source, at one reversed part's trip). TAP never falls below 0.5 V with the output above 7 V, so a lower TAP
-# marks the run as broken, and it is read again at 2 ns steps, which give the same trips within 0.05 mV.
+# source, at one reversed part's trip). TAP never falls below 0.5 V or rises above 2 V with the output between 7
+# and 9 V, so a TAP outside that span marks the run as broken, and it is read again at 2 ns steps, which give the
+# same trips within 0.05 mV.
 STEP_S = 5e-9
 FINE_STEP_S = 2e-9
 TAP_FLOOR_V = 0.5
+TAP_CEILING_V = 2.0
 
 # The deck starts powered with PD low from its operating point. Released from power-down after a supply ramp, as
 # the macro decks are, 2 of 40 samples at ss stopped on a time step too small within 0.4 us of the release.
+# The capacitive divider's series midpoint has no DC path, so the operating point failed in every run and fell back
+# to a transient one, which left the taps at 1100 V on the resistor's false branch in 4 of 40 samples and the
+# divider's capacitors off their DC charge in the others (trips 0.3 % high). A 1 TOhm shunt on every node lets the
+# operating point converge; it takes about 10 pA from a string that carries 1 uA.
 DECK = """NEVA-BIAS trip point, code {code:04b}, {vdd:g} V, {temp:g} C
 {header}
 .include {netlist}
@@ -73,12 +79,13 @@ Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 * Integrate with gear and keep steps at 5 ns (2 ns for a run read again), so the comparator's regeneration takes several steps. With 20 ns
 * steps Newton jumped at the trip in 2 of 40 samples at ss onto the kit resistor's negative-resistance branch (a tap
 * at 1468 V, TAP at -0.69 V); 2 ns steps give the same trips within 0.05 mV.
-.options method=gear
+.options method=gear rshunt=1e12
 .tran {step} {end} 0 {step}
 .save v(vout) v(en) v(tap)
 .meas tran up find v(vout) when v(en)={half} fall=1
 .meas tran down find v(vout) when v(en)={half} rise=1 td={top}
 .meas tran tap_low min v(tap)
+.meas tran tap_high max v(tap)
 .meas tran en_start find v(en) at={hold}
 .end
 """
@@ -96,10 +103,17 @@ class FalseBranch(MeasureError):
     pass
 
 
-def judged(found, name):
-    """Rising and falling trip of one run; a run whose TAP fell below its floor fails."""
+def off_solution(found, name):
+    """Raise FalseBranch where the run's TAP left the span that the circuit's solution keeps it in."""
     if found["tap_low"] < TAP_FLOOR_V:
         raise FalseBranch(f"{name}: TAP falls to {found['tap_low']:.3f} V, the run left the circuit's solution")
+    if found["tap_high"] > TAP_CEILING_V:
+        raise FalseBranch(f"{name}: TAP rises to {found['tap_high']:.3f} V, the run left the circuit's solution")
+
+
+def judged(found, name):
+    """Rising and falling trip of one run; a run whose TAP left its span fails."""
+    off_solution(found, name)
     return found["up"], found["down"]
 
 
@@ -146,12 +160,15 @@ def trip(corner, code, vdd, temp, tag, low=None, high=None, step=STEP_S):
     try:
         output = run(deck, name, corner.folder, log=lambda line: None)
     except MeasureError as error:
-        # A find that never meets its level means that EN never switched inside the triangle
+        # A find that never meets its level means that EN never switched inside the triangle, unless the run left
+        # the circuit's solution
         if "out of interval" in str(error):
             with open(os.path.join(corner.folder, f"{name}.log")) as handle:
-                raise OutsideWindow(str(error), side_of(handle.read(), vdd)) from error
+                text = handle.read()
+            off_solution(figures(text, ["tap_low", "tap_high"]), name)
+            raise OutsideWindow(str(error), side_of(text, vdd)) from error
         raise
-    return judged(figures(output, ["up", "down", "tap_low"]), name)
+    return judged(figures(output, ["up", "down", "tap_low", "tap_high"]), name)
 
 
 def trip_anywhere(read, code, log=print):

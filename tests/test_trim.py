@@ -354,11 +354,13 @@ def test_other_trip_failures_are_not_retried():
 
 def test_run_off_the_solution_is_judged_broken():
     bench = trip_bench()
-    assert bench.judged({"up": 7.706, "down": 7.616, "tap_low": 1.13}, "trip") == (7.706, 7.616)
+    assert bench.judged({"up": 7.706, "down": 7.616, "tap_low": 1.13, "tap_high": 1.36}, "trip") == (7.706, 7.616)
     with pytest.raises(bench.FalseBranch):
-        bench.judged({"up": 7.706, "down": 8.233, "tap_low": -0.64}, "trip")
+        bench.judged({"up": 7.706, "down": 8.233, "tap_low": -0.64, "tap_high": 1.36}, "trip")
+    with pytest.raises(bench.FalseBranch):
+        bench.judged({"up": 7.706, "down": 7.616, "tap_low": 1.13, "tap_high": 3.0}, "trip")
     with pytest.raises(KeyError):
-        bench.judged({"up": 7.706, "down": 7.616}, "trip")
+        bench.judged({"up": 7.706, "down": 7.616, "tap_low": 1.13}, "trip")
 
 
 def test_run_off_the_solution_is_read_again_at_fine_steps():

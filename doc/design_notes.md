@@ -579,3 +579,17 @@ CI now runs `make typical` first, on its clean tree.
 - `make typical` on a clean clone at a064fc1: start-up 7.18 us and efficiency 12.55 %, regulation at 8.024 V with
   1.38 % ripple and 27.8 uA, and no EN runt, as in the CI run at 5255376. The plot shows EN bursts of about
   0.2 us every 1.5 us, each lifting VOUT from 7.965 to 8.065 V.
+
+## Trip runs fell onto the resistor's false branch at their operating point
+
+The first CI run after the power-down order was added (2e4c63d) stopped 4 of the 40 trip_mc samples at ss: at code
+0111 EN never fell inside the triangle, and the wide reading found no trip either. The operating point of every trip
+deck had failed (gmin and source stepping, singular at the capacitive divider's series midpoint CMID) and fallen
+back to a transient one, before and after the change. In those 4 samples the fallback left the taps at about
+1100 V and -1.5 V in turn, on the kit resistor's false branch, with TAP at 3.0 V for the whole run. In the others it
+left the divider's capacitors off their DC charge, so TAP started 0.7 % low and settled with the string's time
+constant: sample 1's trips read 28 mV (up) and 18 mV (down) higher than from a converged operating point. The trip
+deck now sets ngspice's rshunt to 1 TOhm, which gives CMID a DC path and lets the operating point converge with the
+taps on the string's ratio (about 10 pA a node against the string's 1 uA). A run whose TAP rises above 2 V is now
+judged off the circuit's solution, like one that falls below 0.5 V, and is read again at 2 ns steps. div_ratio_mc
+still reads its tap 200 ns after a transient fallback; its sigma row is met, and the deck is not changed yet.
