@@ -38,7 +38,9 @@ TAP_CEILING_V = 2.0
 # The capacitive divider's series midpoint has no DC path, so the operating point failed in every run and fell back
 # to a transient one, which left the taps at 1100 V on the resistor's false branch in 4 of 40 samples and the
 # divider's capacitors off their DC charge in the others (trips 0.3 % high). A 1 TOhm shunt on every node lets the
-# operating point converge; it takes about 10 pA from a string that carries 1 uA.
+# operating point converge; it takes about 10 pA from a string that carries 1 uA. Newton still found the false
+# branch from a cold start (TAP at -0.71 V in 1 of 40), so the string's nodes are given starting guesses.
+STRING_GUESS = {"s1": 0.79, "s2": 0.58, "s3": 0.37}
 DECK = """NEVA-BIAS trip point, code {code:04b}, {vdd:g} V, {temp:g} C
 {header}
 .include {netlist}
@@ -79,6 +81,7 @@ Xclk clk pd en p1 p2 vdd 0 neva_clkgen
 * Integrate with gear and keep steps at 5 ns (2 ns for a run read again), so the comparator's regeneration takes several steps. With 20 ns
 * steps Newton jumped at the trip in 2 of 40 samples at ss onto the kit resistor's negative-resistance branch (a tap
 * at 1468 V, TAP at -0.69 V); 2 ns steps give the same trips within 0.05 mV.
+{nodesets}
 .options method=gear rshunt=1e12
 .tran {step} {end} 0 {step}
 .save v(vout) v(en) v(tap)
@@ -117,6 +120,13 @@ def judged(found, name):
     return found["up"], found["down"]
 
 
+def string_guesses(vout, vref):
+    """Starting guesses for the divider's nodes: the taps near VREF, the upper string at its share of VOUT."""
+    taps = [f".nodeset v(tap)={vref:g}"] + [f".nodeset v(xdiv.t{n:02d})={vref:g}" for n in range(16)]
+    upper = [f".nodeset v(xdiv.{node})={share * vout:.4g}" for node, share in STRING_GUESS.items()]
+    return taps + upper
+
+
 def own_window(code):
     middle = TARGET_V * nominal_gain(code)
     return middle * (1 - WINDOW), middle * (1 + WINDOW)
@@ -152,9 +162,10 @@ def trip(corner, code, vdd, temp, tag, low=None, high=None, step=STEP_S):
         low, high = own_window(code)
     ramp = (high - low) / SLOPE_V_S
     bits = {f"bit{n}": vdd * ((code >> n) & 1) for n in range(4)}
+    nodesets = "\n".join(string_guesses(low, corner.vref))
     deck = DECK.format(
         code=code, vdd=vdd, temp=temp, header=corner.header_at(vdd, temp), netlist=corner.netlist,
-        vref=corner.vref, low=low, high=high, hold=HOLD_S, top=HOLD_S + ramp,
+        vref=corner.vref, low=low, high=high, hold=HOLD_S, top=HOLD_S + ramp, nodesets=nodesets,
         end=HOLD_S + 2 * ramp, half=vdd / 2, step=f"{1e9 * step:g}n", **bits)
     name = f"trip_{tag}_{code:04b}"
     try:

@@ -401,3 +401,13 @@ def test_wide_window_run_off_the_solution_is_read_again_wide_and_fine():
 
     assert bench.trip_anywhere(read, 0b1110, log=quiet) == (7.706, 7.616)
     assert calls == [(bench.STEP_S, ""), (bench.STEP_S, "wide_"), (bench.FINE_STEP_S, "wide_fine_")]
+
+
+def test_string_guesses_follow_the_output():
+    bench = trip_bench()
+    lines = bench.string_guesses(8.0, 1.2)
+    assert ".nodeset v(tap)=1.2" in lines
+    assert ".nodeset v(xdiv.t00)=1.2" in lines and ".nodeset v(xdiv.t15)=1.2" in lines
+    assert ".nodeset v(xdiv.s1)=6.32" in lines
+    assert ".nodeset v(xdiv.s3)=2.96" in lines
+    assert len(lines) == 20

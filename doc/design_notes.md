@@ -590,6 +590,10 @@ back to a transient one, before and after the change. In those 4 samples the fal
 left the divider's capacitors off their DC charge, so TAP started 0.7 % low and settled with the string's time
 constant: sample 1's trips read 28 mV (up) and 18 mV (down) higher than from a converged operating point. The trip
 deck now sets ngspice's rshunt to 1 TOhm, which gives CMID a DC path and lets the operating point converge with the
-taps on the string's ratio (about 10 pA a node against the string's 1 uA). A run whose TAP rises above 2 V is now
+taps on the string's ratio (about 10 pA a node against the string's 1 uA). From a cold start Newton still found the
+false branch in 1 of 40 samples (sample 31, TAP at -0.71 V through the run), so the deck gives the taps a starting
+guess at VREF and the upper string its share of VOUT; with both, all 40 samples at ss read (trimmed error -0.33 to
++0.15 %, none rejected, `signoff sim signoff/neva_bias.toml trip_mc --corner ss_3v0_m10` at the commit of this
+change). A run whose TAP rises above 2 V is now
 judged off the circuit's solution, like one that falls below 0.5 V, and is read again at 2 ns steps. div_ratio_mc
 still reads its tap 200 ns after a transient fallback; its sigma row is met, and the deck is not changed yet.
