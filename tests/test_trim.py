@@ -155,6 +155,30 @@ def test_reversed_part_keeps_the_best_code_and_is_reported():
     assert any("part rejected" in line for line in lines)
 
 
+def test_reversed_part_stops_the_search_after_two_readings():
+    # 1000 and then 1100 already show the fall, so neither the rest of the search nor the neighbours are read
+    visited, lines = [], []
+
+    def measure(code, vdd, temp):
+        visited.append((code, vdd, temp))
+        return reversed_divider(0.0)(code)
+
+    code, readings, held, rejected = trim_and_hold(measure, (3.3, 27.0), (3.0, -10.0), log=lines.append)
+    assert visited == [(0b1000, 3.3, 27.0), (0b1100, 3.3, 27.0), (0b1000, 3.0, -10.0)]
+    assert code == 0b1000 and sorted(readings) == [0b1000, 0b1100]
+    assert "falls as the code rises" in rejected
+    assert any("stopped after 2 readings" in line for line in lines)
+
+
+def test_normal_response_never_stops_the_search():
+    # A good part is searched in full at every untrimmed error, whatever the order of its readings
+    for step in range(-75, 76, 5):
+        lines = []
+        code, readings = search(divider(step * 0.0005), log=lines.append)
+        assert not any("stopped" in line for line in lines), step
+        assert len(readings) >= 4
+
+
 def test_normal_response_is_accepted():
     # Every untrimmed error in the trim range, with each tap off by up to 3 % of a step
     offsets = [0.03, -0.02, 0.01, -0.03, 0.02, 0.0, -0.01, 0.03, -0.03, 0.02, -0.02, 0.01, 0.0, -0.01, 0.03, -0.02]

@@ -10,6 +10,10 @@ TARGET_V = 8.0
 # reversed or broken mux rather than a spread part.
 LEAST_GAIN = 0.5
 
+# Stop the search once readings that span this many codes already reject the part, as a tester would, rather than
+# spend the rest of the search on it. Over 4 codes a good part rises about 160 mV, far from the 80 mV bound.
+EARLY_SPAN = 4
+
 
 class TrimError(Exception):
     pass
@@ -66,11 +70,16 @@ def rejection(readings, target=TARGET_V):
     return None
 
 
+class Rejected(Exception):
+    pass
+
+
 def search(measure, target=TARGET_V, log=print):
     """Binary-search the code on measured output, then try the result's neighbours.
 
     measure(code) returns the output in volts. A higher code gives a higher output. Every reading is
-    kept, and the best of all of them is returned with the readings.
+    kept, and the best of all of them is returned with the readings. The search stops early where readings that
+    span EARLY_SPAN codes or more already reject the part.
     """
     readings = {}
 
@@ -78,18 +87,23 @@ def search(measure, target=TARGET_V, log=print):
         if code not in readings:
             readings[code] = checked(code, measure(code))
             log(f"trim: code {code:04b} gives {readings[code]:.4f} V")
+            if max(readings) - min(readings) >= EARLY_SPAN and rejection(readings, target):
+                raise Rejected
         return readings[code]
 
-    # Decide the bits from the top
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if read(code | bit) <= target:
-            code |= bit
+    try:
+        # Decide the bits from the top
+        code = 0
+        for bit in (8, 4, 2, 1):
+            if read(code | bit) <= target:
+                code |= bit
 
-    # Measure the result, which the bits alone may not have, and both its neighbours
-    for neighbour in (code, code - 1, code + 1):
-        if 0 <= neighbour < CODES:
-            read(neighbour)
+        # Measure the result, which the bits alone may not have, and both its neighbours
+        for neighbour in (code, code - 1, code + 1):
+            if 0 <= neighbour < CODES:
+                read(neighbour)
+    except Rejected:
+        log(f"trim: search stopped after {len(readings)} readings, the response already rejects the part")
 
     chosen = best_code(readings, target)
     log(f"trim: chose {chosen:04b} at {readings[chosen]:.4f} V after {len(readings)} readings")

@@ -256,7 +256,8 @@ left the output at 0.254 V, and LVS of the faulted core failed.
 The trim procedure (`trim/search.py`, `trim/production.py`) binary-searches the code on measured output, measures the
 result and its two neighbours, keeps the best code of all that it measured, and then reads the held code at the
 corner. It rejects a part whose output rises less than half a step per code over its readings (or falls), with the
-reason, and the benches still report the held code's figure for such a part. The whole-macro figures are computed by `measure/post.py` and `measure/mode.py`, the trip errors by
+reason, and stops the search as soon as readings four or more codes apart already reject it, as a tester would. The
+benches still report the held code's figure for such a part. The whole-macro figures are computed by `measure/post.py` and `measure/mode.py`, the trip errors by
 `measure/trip.py`, and the stress maxima by `benches/stress.py` with `measure/netlist.py` and `measure/stress.py`.
 Their tests are in `tests/`.
 

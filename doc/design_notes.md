@@ -597,3 +597,14 @@ guess at VREF and the upper string its share of VOUT; with both, all 40 samples 
 change). A run whose TAP rises above 2 V is now
 judged off the circuit's solution, like one that falls below 0.5 V, and is read again at 2 ns steps. div_ratio_mc
 still reads its tap 200 ns after a transient fallback; its sigma row is met, and the deck is not changed yet.
+
+## The reversed-taps fault kept CI past 40 minutes
+
+Aimed at trim_accepted, the reversed-taps fault reran the trim bench at three corners, and the faults check gave
+it two corners at a time: tt took 7 minutes (four search readings of 2.1 minutes), ss and ff 10.5 minutes each (four
+readings and the corner's), 20 minutes in all, so the CI run at 2e4c63d would have ended near 45 minutes. Production
+trim now stops its search once readings four or more codes apart already reject the part, as a tester would: the
+reversed part is rejected after 1000 and 1100 (falling 38 mV per code) and is read at the corner once. A good part
+rises about 160 mV over four codes against the 80 mV bound, so it is never stopped (tests/test_trim.py sweeps the
+untrimmed error from -3.75 to +3.75 %). The signed-off rows in the same run took 26 minutes, because the stress run
+at ff (18 minutes on one core) started 9 minutes in; the stress bench is now listed first.
