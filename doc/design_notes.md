@@ -608,3 +608,16 @@ reversed part is rejected after 1000 and 1100 (falling 38 mV per code) and is re
 rises about 160 mV over four codes against the 80 mV bound, so it is never stopped (tests/test_trim.py sweeps the
 untrimmed error from -3.75 to +3.75 %). The signed-off rows in the same run took 26 minutes, because the stress run
 at ff (18 minutes on one core) started 9 minutes in; the stress bench is now listed first.
+
+## Inner nodes of the merged macro at a power-down pulse
+
+Read from the pd_pulse record at ff of the CI run at 2e4c63d (extracted core, the other blocks as schematics). At
+the entry, which falls on the end of a burst (EN falls at 20.72 us with VOUT at 8.054 V), PARK rises within 3 ns
+of PD and TAP stays parked within 30 mV of VREF. FOOT rises over about 2 us to 3.88 V, 0.28 V above VDD, and T00
+follows it to 4.50 V; VOUT climbs 32 mV in the first 1.2 us as the foot's charge arrives through C_top, and then
+decays through the load. The VREF pin moves by less than 3 mV, and the stack's inner nodes VREFPDA, VREFPDB and
+VREFPDC settle at 0.17, 0.07 and 0 V after a kick of VREFPDB to 1.15 V at the edge. At release FOOT falls from
+3.88 V to 1 mV within 10 ns and T00 to 1.20 V, and VOUT drops from 7.852 to 7.645 V as that step arrives through
+C_top (207 to 215 mV at the three corners); PARK falls with PD, TAP moves 40 mV at most, EN rises 0.1 us after
+release, and the pump is back above 8.0 V 0.6 us later. The release drop is listed in `signoff/pending`. The stack's
+nodes climb slowly toward VREF over the following microseconds, as the running sink's bias returns.
