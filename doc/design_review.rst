@@ -286,4 +286,5 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
 The same review's minor findings are mended: the open items of the README and the datasheet follow
 ``signoff/pending``, the datasheet's trip centre follows its own endpoints, and the untrimmed trip error is labelled
 with the conditions it was run at (ss process, 3.3 V and 27 C). On release with VOUT above its target, EN still
-rises for about 80 ns while the comparator's bias starts; VOUT does not move, and no change was made.
+rises for a short pulse while the comparator's bias starts (58 ns, 0.22 us after release, in the pd_release deck at
+ff of the CI run at 2e4c63d, rerun with EN recorded); VOUT does not move, and no change was made.
