@@ -19,38 +19,57 @@ it), and the divider and the comparator's reference filter are res_xhigh_po.
 
 ## Results
 
-The figures below come from one `signoff run signoff/neva_bias.toml` in `.ci/run` on a clean clone of commit
-5255376, which ended SIGNOFF PASS (as did `signoff/neva_core.toml`). neva_core is simulated from its capacitance-only extraction and the other blocks as transistors with
-junction areas and estimated wire loads. The model figures come from the model bench of the same run, which feeds
-the real-number model from block simulations at each corner. The datasheet (`doc/datasheet.md`) gives every row at
-each corner with its schematic, extracted and model figures, the margins and the runs that made them, the ports and
-operating conditions, and the plots of start-up, the limit cycle, the trim transfer, the start-up energy and the
-drawn core.
+The figures below come from one `.ci/run` on a clean clone of commit 7afdd00 with an empty HOME, in which
+`signoff/neva_bias.toml` and `signoff/neva_core.toml` both ended SIGNOFF PASS. neva_core is simulated from its
+capacitance-only extraction and the other blocks as transistors with junction areas and estimated wire loads. The
+model figures come from the model bench of the same run, which feeds the real-number model from block simulations
+at each corner. The datasheet (`doc/datasheet.md`) gives every row at each corner with its schematic, extracted and
+model figures, the margins and the runs that made them, the ports and operating conditions, and the plots of
+start-up, the limit cycle, the trim transfer, the start-up energy and the drawn core.
 
 | figure | limit | tt_3v3_27 | ss_3v0_m10 | ff_3v6_70 |
 |---|---|---|---|---|
-| start-up to 7.2 V into 20 pF, extracted / model (us) | at most 15 | 7.18 / 7.26 | 9.86 / 9.90 | 5.86 / 5.99 |
-| model start-up against the extracted transistors (%) | -10 to +10 | +1.16 | +0.35 | +2.10 |
-| dynamic efficiency, 0 to 7.2 V, extracted / model (%) | at least 10 (stretch 14) | 12.55 / 12.08 | | |
-| mean output in regulation, code 1000 (V) | 7.84 to 8.16 at tt, 7.68 to 8.32 elsewhere | 8.024 | 8.014 | 8.045 |
-| limit-cycle ripple, peak to peak (% of 8.0 V) | at most 4 | 1.38 | 1.11 | 2.04 |
-| supply current in regulation, 1 uA load (uA) | at most 80 | 27.8 | | |
-| mean output after trim (V) | 7.84 to 8.16 | 8.014 | 7.998 | 8.038 |
-| power-down current (uA) | at most 1 | | | 0.291 |
-| largest gate voltage of any MOS (V) | at most 5.5 | | | 4.50 |
-| largest voltage on one MIM (V) | at most 5.0 | 3.75 | 3.56 | 4.10 |
-| trip error before trim, 40 samples (%) | -3.75 to +3.75 | | -1.11 to +0.95 | |
-| trip error after trim at 3.0 V and -10 C, 40 samples (%) | -1 to +1 | | -0.28 to +0.14 | |
+| start-up to 7.2 V into 20 pF, extracted / model (us) | at most 15 | 7.16 / 7.17 | 9.59 / 9.70 | 5.86 / 5.96 |
+| model start-up against the extracted transistors (%) | -10 to +10 | +0.10 | +1.15 | +1.78 |
+| dynamic efficiency, 0 to 7.2 V, extracted / model (%) | at least 10 (stretch 14) | 13.33 / 12.69 |  |  |
+| mean output in regulation, code 1000 (V) | 7.84 to 8.16 at tt, 7.68 to 8.32 elsewhere | 8.023 | 8.015 | 8.042 |
+| limit-cycle ripple, peak to peak (% of 8.0 V) | at most 4 | 1.56 | 1.25 | 2.07 |
+| supply current in regulation, 1 uA load, VDD + IBIAS + VREF (uA) | at most 80 | 27.1 |  |  |
+| mean output after trim (V) | 7.84 to 8.16 | 8.013 | 8.001 | 7.997 |
+| parts rejected by production trim | 0 | 0 | 0 | 0 |
+| power-down current, VDD + IBIAS + VREF (uA) | at most 1 |  |  | 0.336 |
+| VOUT rise at power-down entry from a ripple peak (mV) | at most 50 | 20.1 | 2.3 | 31.8 |
+| VOUT peak through a 5 us power-down and its release (V) | at most 8.32 | 8.070 | 8.057 | 8.107 |
+| VREF pin step at power-down edges, pd_pulse / pd_release (mV) | at most 12 | 4.3 / 2.8 | 3.0 / 2.4 | 3.9 / 3.6 |
+| largest gate voltage of any MOS (V) | at most 5.5 |  |  | 4.69 |
+| largest voltage on one MIM (V) | at most 5.0 | 3.70 | 3.60 | 4.04 |
+| trip error before trim at ss process, 3.3 V and 27 C, 40 samples (%) | -3.75 to +3.75 |  | -1.55 to +1.20 |  |
+| trip error after trim at 3.0 V and -10 C, 40 samples (%) | -1 to +1 |  | -0.33 to +0.15 |  |
+| samples of 40 rejected by production trim | 0 |  | 0 |  |
 
 Every row of the specification and of the project is met at every corner except the 14 % efficiency stretch row,
-which gates nothing. The trip rows exercise the divider, mux and comparator as transistors, with mismatch. What is
-still open stands in `signoff/pending` (see Open items).
+which gates nothing. The macro's supply current counts the VDD, IBIAS and VREF pins, and the VREF pin takes 0.062 uA
+of the power-down figure at ff. The trip rows exercise the divider, mux and comparator as transistors, with
+mismatch. What is still open stands in `signoff/pending` (see Open items).
 
-CI (`.ci/run` at 5255376) took 2878 s of wall time on 8 cores: 1230 s for the rows, 1581 s for the faults and
-about a minute for the drawn core. The faults check reruns each fault's row on one core, so the reversed-taps
-fault's 40 trip_mc samples take about 25 minutes in any case. On a 2-core machine the whole run is estimated at 65
-to 70 minutes, within the 120 minutes allowed, from about 3,800 s of processor time for the rows and 3,100 s of
-ngspice time in the faults.
+The core was redrawn in two rows with its series pairs stacked (see Layout). Against the one-row drawing, in the same
+benches on the extracted core:
+
+| figure | one row (34854ef) | redrawn (CI run at 7afdd00) |
+|---|---|---|
+| cell area (um2) | 28,775 | 10,900 |
+| extracted alpha_T, tt / ss / ff (core_open) | 0.057 / 0.048 / 0.065 | 0.045 / 0.038 / 0.052 (8cae272) |
+| start-up to 7.2 V at ss (us) | 9.86 | 9.59 |
+| efficiency at tt (%) | 12.55 | 13.33 |
+
+The efficiency after the redraw includes the comparator's clamp limit (0.26 points of it, design notes). The
+redraw's goals of 13.5 % and an alpha_T of at most 0.035 are missed and listed in `signoff/pending`.
+
+CI (`.ci/run` at 7afdd00) took 2137 s of wall time on 8 cores: 2073 s for `signoff/neva_bias.toml` (1477 s for the
+rows, 594 s for the faults), 5 s for the drawn core, 56 s to build and 3 s for the tests. `make typical` ran on a
+second clean clone beside them and took 270 s. The rows wait on the stress run at ff (about 18 minutes on one core
+with 50 ps steps), and the faults on the reversed-taps fault, whose trim now stops after two readings. On a 2-core
+machine the whole run is estimated at 55 to 65 minutes, within the 120 minutes allowed.
 
 Run the macro at typical (start-up, then regulation, figures printed and `build/typical.png` written):
 
@@ -249,9 +268,11 @@ its row from passing to failing:
 | trim_taps_reversed (the mux's first level wired from the foot of the string) | `cells/neva_divider.spice` | trim_accepted |
 | clock_gate_en_polarity (the clock gate's NOR on the latch's other output) | `cells/neva_clkgen.spice` | regulates_typical |
 
-In the CI run at 5255376 every fault failed its row: the efficiency fell to 8.74 % and the model's to 8.97 %, 3 of
-the 40 reversed-taps samples left +-1 % after trim (worst -1.42 %) and trim rejected all 40, the clock-gate fault
-left the output at 0.254 V, and LVS of the faulted core failed.
+In the CI run at 7afdd00 every fault failed its row: the efficiency fell to 9.89 % and the model's to 9.53 %,
+production trim rejected the reversed-taps part at every corner after two readings (the output fell 38.9 to
+40.0 mV per code), the clock-gate fault left the output at 0.243 V, and LVS of the faulted core failed. Note that
+the comparator fault now misses the efficiency row by only 0.11 points, because the redrawn core and the clamp limit
+raised the efficiency that the fault eats into.
 
 The trim procedure (`trim/search.py`, `trim/production.py`) binary-searches the code on measured output, measures the
 result and its two neighbours, keeps the best code of all that it measured, and then reads the held code at the
