@@ -621,3 +621,11 @@ VREFPDC settle at 0.17, 0.07 and 0 V after a kick of VREFPDB to 1.15 V at the ed
 C_top (207 to 215 mV at the three corners); PARK falls with PD, TAP moves 40 mV at most, EN rises 0.1 us after
 release, and the pump is back above 8.0 V 0.6 us later. The release drop is listed in `signoff/pending`. The stack's
 nodes climb slowly toward VREF over the following microseconds, as the running sink's bias returns.
+
+## The comparator fault is caught by a narrow margin
+
+In the CI run at 7afdd00 the comparator fault (PBIAS mirror ten times wide) took the efficiency at tt to 9.89 %,
+0.11 points under the 10 % row, where it took it to 8.74 % on the one-row core. The redrawn core and the clamp limit
+raised the efficiency that the fault's extra comparator current eats into, and the clamp limit itself scales with
+PBIAS, so the fault no longer doubles the clamp's start-up current. The model's efficiency fell to 9.53 % in the same
+run. A further gain in efficiency would let the fault through the efficiency row; the model row still catches it.
