@@ -626,6 +626,6 @@ nodes climb slowly toward VREF over the following microseconds, as the running s
 
 In the CI run at 7afdd00 the comparator fault (PBIAS mirror ten times wide) took the efficiency at tt to 9.89 %,
 0.11 points under the 10 % row, where it took it to 8.74 % on the one-row core. The redrawn core and the clamp limit
-raised the efficiency that the fault's extra comparator current eats into, and the clamp limit itself scales with
-PBIAS, so the fault no longer doubles the clamp's start-up current. The model's efficiency fell to 9.53 % in the same
+raised the efficiency that the fault's extra comparator current eats into, and with the limit the faulted
+comparator's low clamp draws about 5 uA in start-up instead of following its tail of about 40 uA. The model's efficiency fell to 9.53 % in the same
 run. A further gain in efficiency would let the fault through the efficiency row; the model row still catches it.
