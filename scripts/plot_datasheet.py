@@ -304,10 +304,13 @@ def plot_core(args, names):
         raise MeasureError(f"{args.gds} has no top cell neva_core")
     (x0, y0), (x1, y1) = cell.bounding_box()
 
-    # Draw the wells, the metals and the MIM top plates, the vias left out
+    # Draw the wells, the metals and both MIM layers, the vias left out
     layers = [((64, 20), "n-well", "#c8b400"), ((65, 20), "diffusion", "#2ca02c"), ((68, 20), "met1", "#8c6bb1"),
-              ((69, 20), "met2", "#e377c2"), ((70, 20), "met3", "#17becf"), ((89, 44), "MIM (capm)", "#1f77b4")]
-    figure, axis = plt.subplots(figsize=(12, 2.9))
+              ((69, 20), "met2", "#e377c2"), ((70, 20), "met3", "#17becf"), ((89, 44), "MIM (capm)", "#1f77b4"),
+              ((97, 44), "MIM (cap2m)", "#d62728")]
+    width = 7.5
+    height = min(6.0, width * (y1 - y0 + 43) / (x1 - x0 + 45) + 0.8)
+    figure, axis = plt.subplots(figsize=(width, height))
     for (layer, datatype), name, colour in layers:
         polygons = cell.get_polygons(layer=layer, datatype=datatype)
         for polygon in polygons:
@@ -315,8 +318,8 @@ def plot_core(args, names):
         axis.fill([], [], color=colour, alpha=0.35, label=name)
     axis.plot([x0, x1, x1, x0, x0], [y0, y0, y1, y1, y0], color="black", linewidth=0.8)
 
-    # Name the pins where they are labelled on met3
-    offsets = {"VDD": (-30, 14), "VSS": (-30, -14), "P1": (-16, -22), "P2": (16, -22), "VOUT": (10, 14)}
+    # Name the pins where they are labelled
+    offsets = {"VDD": (-30, -14), "VSS": (-30, 12), "P1": (-14, 22), "P2": (14, -22), "VOUT": (14, 14)}
     pins = sorted({(label.text, label.origin) for label in cell.get_labels(depth=0)})
     for text, (x, y) in pins:
         dx, dy = offsets.get(text, (10, 10))
@@ -324,9 +327,9 @@ def plot_core(args, names):
                       arrowprops={"arrowstyle": "->", "linewidth": 0.7})
         print(f"plot_datasheet: pin {text} at ({x:.2f}, {y:.2f}) um")
     axis.set_aspect("equal")
-    axis.set(xlabel="x (um)", ylabel="y (um)", xlim=(x0 - 40, x1 + 5), ylim=(y0 - 25, y1 + 18))
-    axis.legend(fontsize=7, loc="upper right", ncol=6)
-    axis.set_title(f"neva_core as drawn, {x1 - x0:.1f} x {y1 - y0:.1f} um, pins on met3 "
+    axis.set(xlabel="x (um)", ylabel="y (um)", xlim=(x0 - 40, x1 + 5), ylim=(y0 - 25, y1 + 30))
+    axis.legend(fontsize=7, loc="upper right", ncol=4)
+    axis.set_title(f"neva_core as drawn, {x1 - x0:.1f} x {y1 - y0:.1f} um, pins on met2 and met3\n"
                    f"({names['core']})", fontsize=9)
     figure.tight_layout()
     save(figure, os.path.join(args.out_dir, "core_pins.png"))

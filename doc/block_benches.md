@@ -3,7 +3,7 @@
 These are the designers' block benches (`benches/blocks/blocks.toml`), which CI does not run. Each was run with
 `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` at the commit named, on the schematic. Up to commit
 79fc038 the leaves neva_clkdrv and neva_ladder carried estimated wire loads; after it they carry none, because the
-drawn core's extraction supplies them in the macro benches. No block bench below has been rerun since.
+drawn core's extraction supplies them in the macro benches. Each record names the commit of its run.
 
 ## Clock generator and phase drivers
 
@@ -83,10 +83,17 @@ for start-up at ff, so the output stays far below regulation in this run (VOUT w
 ## Trim transfer
 
 trim_transfer trips the divider, mux and comparator (schematic, no mismatch) at all 16 codes at tt, 3.3 V and 27 C.
-The trip centres run from 7.692 to 8.293 V in steps of 0.48 to 0.52 %, with a hysteresis of 0.73 to 0.87 % of the
-output (21621c7). trim_regulated reads the whole macro's regulated mean at every code on the extracted core at tt.
-It runs from 7.710 to 8.304 V in steps of 0.46 to 0.58 %, within 0.14 % of the nominal gain of each code (9db0f60),
-and took about 32 minutes on one core.
+It was last run at commit 8ab79a1, with the power-down order, the reference filter and the clamp limit in place, by
+`signoff sim benches/blocks/blocks.toml trim_transfer --corner tt_3v3_27 -j 1 --out build/trim_transfer`, in about
+two minutes. The trip centres run from 7.684 to 8.283 V in steps of 0.48 to 0.52 %, 0.21 to 0.36 % below the
+nominal level of each code, with a hysteresis of 0.55 to 0.63 % of the output. The run before the comparator
+changed (8cefba9) gave 7.699 to 8.301 V, from 0.14 % below to 0.01 % above the nominal level, with a hysteresis of
+0.64 to 0.79 %, and the first run (21621c7) 7.692 to 8.293 V.
+
+trim_regulated reads the whole macro's regulated mean at every code on the extracted core at tt. It was last run
+at 9db0f60, on the one-row core and the divider and comparator before those changes, and has not been rerun since.
+It ran from 7.710 to 8.304 V in steps of 0.46 to 0.58 %, within 0.14 % of the nominal gain of each code, and took
+about 32 minutes on one core.
 
 ## Power-down pulse at code 1111
 
