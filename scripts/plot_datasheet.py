@@ -212,7 +212,7 @@ def plot_trim_transfer(args, names):
     axis.legend(fontsize=6.5, loc="upper left")
     heading = "Trim transfer: divider, mux and comparator trip (no mismatch) and whole-macro readings"
     if regulated is None:
-        heading += "; the regulated output at every code was not given"
+        heading += "\nno regulated output at every code was given"
     axis.set_title(f"{heading}\nopen markers: {names['trim']}", fontsize=9)
 
     # Show each code's error against its nominal level
