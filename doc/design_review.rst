@@ -204,8 +204,9 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - Three 0.42/20 nfets whose gates sit on the filtered reference, over a 0.42/0.5 switch at the VSS end: 32 to
        62 nA from the pin. Every supply figure (pd, reg, startup) counts the VDD, IBIAS and VREF pins.
      - CI: ``pd`` at ff with the VREF pin metered (row power_down_current, 0.336 uA before CI), ``stress`` (row
-       reference_stack_excursion, the stack's nodes 25 to 26 mV past a rail). The schematic stress run at ff now
-       completes (design notes).
+       reference_stack_excursion, the stack's nodes 25 to 26 mV past a rail). The schematic stress run at ff
+       completed on the repaired blocks alone (b99be3c); on the merged macro it stops at the phase driver's nfet
+       body node instead (8ab79a1), listed in ``signoff/pending``.
    * - G2
      - At release the mux closed while the park gate still joined TAP to VREF and before the foot fell, so TAP
        jumped to 1.99 V and the VREF pin to 1.30 V (+8 %) at ff.
