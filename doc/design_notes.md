@@ -629,3 +629,11 @@ In the CI run at 7afdd00 the comparator fault (PBIAS mirror ten times wide) took
 raised the efficiency that the fault's extra comparator current eats into, and with the limit the faulted
 comparator's low clamp draws about 5 uA in start-up instead of following its tail of about 40 uA. The model's efficiency fell to 9.53 % in the same
 run. A further gain in efficiency would let the fault through the efficiency row; the model row still catches it.
+
+## The schematic stress run at ff stops again
+
+The stress bench on the schematic view at ff completed in 18.6 minutes on the repaired comparator and divider alone
+(b99be3c). On the merged macro (8ab79a1), with the redrawn core's netlist and the clamp limit, it stopped twice at
+26.002 us, 2 ns after power-down entry, on a time step too small at the body node of the phase driver's nfet xn2b,
+no longer at the comparator's VREF stack. The extracted run in CI completes at every corner. It stays in
+`signoff/pending`.
