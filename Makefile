@@ -64,7 +64,7 @@ limit-cycle: layout
 DATASHEET_RUN ?= build/signoff/neva_bias
 DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD)
 SCHEMATIC_RUN ?= build/schematic_run
-SCHEMATIC_COMMIT ?= ca12283
+SCHEMATIC_COMMIT ?= 8ab79a1
 TRANSFER_RUN ?= build/trim_transfer
 TRANSFER_COMMIT ?= $(shell git rev-parse --short HEAD)
 REGULATED_RUN ?= build/trim_regulated

@@ -637,3 +637,13 @@ The stress bench on the schematic view at ff completed in 18.6 minutes on the re
 26.002 us, 2 ns after power-down entry, on a time step too small at the body node of the phase driver's nfet xn2b,
 no longer at the comparator's VREF stack. The extracted run in CI completes at every corner. It stays in
 `signoff/pending`.
+
+## Trip centres and the start-up peak after the pin repairs
+
+The trim_transfer rerun at 8ab79a1 (schematic, tt) puts the trip centres 0.21 to 0.36 % below nominal, against
+-0.14 to +0.01 % at 8cefba9 before the pin repairs, and the hysteresis at 0.55 to 0.63 % against 0.64 to 0.79 %.
+The trip deck's converged operating point alone reads trips about 0.3 % lower (the note on the resistor's false
+branch above), and the comparator's reference filter and clamp limit changed in the same span; the share of each was
+not separated. Production trim removes the offset (trimmed trip error -0.33 to +0.15 % at ss in the CI run at
+7afdd00). The first VOUT peak after start-up reaches 8.18 V at tt and ff in that CI run, up to 24 mV above the
+7.84 to 8.16 V window for part of one limit cycle; no row judges the start-up peak.
