@@ -283,6 +283,11 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - Every target that simulates builds the layout first; the typical plot goes to ``build/typical.png``; a
        set-up step installs Verilator and the Python packages where the machine lacks them.
      - CI: ``.ci/run`` runs ``make typical`` on a clean clone of the commit.
+   * - H1
+     - trip_mc keeps the code on the trip centre, production trim on the regulated mean, possibly one step lower.
+     - cold trip margin overstated
+     - Datasheet and README say which code the figure uses.
+     - Documents only.
 
 The same review's minor findings are mended: the open items of the README and the datasheet follow
 ``signoff/pending``, the datasheet's trip centre follows its own endpoints, and the untrimmed trip error is labelled

@@ -44,7 +44,7 @@ start-up, the limit cycle, the trim transfer, the start-up energy and the drawn 
 | largest gate voltage of any MOS (V) | at most 5.5 |  |  | 4.69 |
 | largest voltage on one MIM (V) | at most 5.0 | 3.70 | 3.60 | 4.04 |
 | trip error before trim at ss process, 3.3 V and 27 C, 40 samples (%) | -3.75 to +3.75 |  | -1.55 to +1.20 |  |
-| trip error after trim at 3.0 V and -10 C, 40 samples (%) | -1 to +1 |  | -0.33 to +0.15 |  |
+| trip error after trim at 3.0 V and -10 C, 40 samples, code kept on the trip centre (%) | -1 to +1 |  | -0.33 to +0.15 |  |
 | samples of 40 rejected by production trim | 0 |  | 0 |  |
 
 Every row of the specification and of the project is met at every corner except the 14 % efficiency stretch row,
@@ -232,7 +232,7 @@ simulates. Each bench prints its figures as `name = number`.
 | pd_release | deck | divider and comparator after 50 us of power-down with VOUT at 0 V, then a power-down from 8.3 V; time until EN enables the pump, the tap error at release, the top tap in power-down and the VREF pin's largest move at each edge |
 | stress | command | start-up at code 1111, a drop to 0000 that idles the pump, the burst after it, power-down entry; 50 ps steps at ff_3v6_70 and adaptive steps elsewhere; largest gate voltage of every MOS and voltage of every MIM, each midpoint over the whole run with its margin, worst p+ to n-well forward bias and forward junction charge per half period, and how far the comparator's VREF power-down stack goes past a rail |
 | trim | command | production trim of the whole macro at the corner's process, 3.3 V and 27 C, each reading released from a held output, then the code held at the corner; whether trim rejected the part |
-| trip_mc | command | divider, mux and comparator on a slow triangle, one mismatch sample a run; error before trim and after trim at the corner, and whether trim rejected the sample |
+| trip_mc | command | divider, mux and comparator on a slow triangle, one mismatch sample a run; error before trim and after trim at the corner, code kept on the trip centre, and whether trim rejected the sample |
 | comp_offset_mc | deck | comparator offset from a slow triangle, one mismatch sample a run, 40 samples at ss |
 | div_ratio_mc | deck | divider ratio error at code 1000, one mismatch sample a run, 40 samples at ss |
 | model | command | one-stage transfer copies (V_T at four currents), the held and open core (alpha_T, C_fly, the drivers' energy a cycle), the divider and comparator (trip points, delays, current), then the Verilator model and the transistor start-up; the model's start-up error against the transistors, its efficiency and its energy by branch |
