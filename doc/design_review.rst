@@ -288,6 +288,12 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - cold trip margin overstated
      - Datasheet and README say which code the figure uses.
      - Documents only.
+   * - H2
+     - div_ratio_mc read TAP 200 ns after a failed operating point: the capacitive ratio, sigma 0.275 % against
+       0.495 % settled.
+     - a budget judged on the wrong ratio
+     - Converged operating point; TAP read at 150 us.
+     - CI: ``div_ratio_mc``, row divider_ratio_sigma.
 
 The same review's minor findings are mended: the open items of the README and the datasheet follow
 ``signoff/pending``, the datasheet's trip centre follows its own endpoints, and the untrimmed trip error is labelled

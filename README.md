@@ -234,7 +234,7 @@ simulates. Each bench prints its figures as `name = number`.
 | trim | command | production trim of the whole macro at the corner's process, 3.3 V and 27 C, each reading released from a held output, then the code held at the corner; whether trim rejected the part |
 | trip_mc | command | divider, mux and comparator on a slow triangle, one mismatch sample a run; error before trim and after trim at the corner, code kept on the trip centre, and whether trim rejected the sample |
 | comp_offset_mc | deck | comparator offset from a slow triangle, one mismatch sample a run, 40 samples at ss |
-| div_ratio_mc | deck | divider ratio error at code 1000, one mismatch sample a run, 40 samples at ss |
+| div_ratio_mc | deck | the string's settled DC ratio error at code 1000, read 150 us after a converged operating point, one mismatch sample a run, 40 samples at ss |
 | model | command | one-stage transfer copies (V_T at four currents), the held and open core (alpha_T, C_fly, the drivers' energy a cycle), the divider and comparator (trip points, delays, current), then the Verilator model and the transistor start-up; the model's start-up error against the transistors, its efficiency and its energy by branch |
 
 The rows of the project's own, beside the locked ones:

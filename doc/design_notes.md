@@ -596,7 +596,8 @@ guess at VREF and the upper string its share of VOUT; with both, all 40 samples 
 +0.15 %, none rejected, `signoff sim signoff/neva_bias.toml trip_mc --corner ss_3v0_m10` at the commit of this
 change). A run whose TAP rises above 2 V is now
 judged off the circuit's solution, like one that falls below 0.5 V, and is read again at 2 ns steps. div_ratio_mc
-still reads its tap 200 ns after a transient fallback; its sigma row is met, and the deck is not changed yet.
+then still read its tap 200 ns after a transient fallback (see "The divider mismatch bench read the capacitive
+ratio").
 
 ## The reversed-taps fault kept CI past 40 minutes
 
@@ -647,3 +648,27 @@ branch above), and the comparator's reference filter and clamp limit changed in 
 not separated. Production trim removes the offset (trimmed trip error -0.33 to +0.15 % at ss in the CI run at
 7afdd00). The first VOUT peak after start-up reaches 8.18 V at tt and ff in that CI run, up to 24 mV above the
 7.84 to 8.16 V window for part of one limit cycle; no row judges the start-up peak.
+
+## The divider mismatch bench read the capacitive ratio
+
+div_ratio_mc held VOUT at 8.0 V and read TAP 200 ns into its transient. Its operating point failed at the C_top
+midpoint (singular at CMID, gmin and source stepping failed) and fell back to a transient one, which charges the
+string's nodes through C_top and C_bot, so at 200 ns TAP still stood on the capacitive ratio. A copy of that deck
+run on to 150 us (ss_3v0_m10, sample 39, on the circuits of 7afdd00, which are unchanged) settled from 1.2028 V at
+200 ns to 1.2163 V with a time constant of 13.5 us. Over the 40 samples at ss the 200 ns reading gave the sigma of
+0.275 % that the CI run at 7afdd00 judged; the settled ratio has a sigma of 0.495 %, so the row divider_ratio_sigma
+had been judged on C_top and C_bot. The deck now sets the 1 TOhm node shunt and the string's starting guesses that
+the trip deck uses, so the operating point converges in all 40 samples, starts CMID at 4.63 V (the shunt alone
+leaves it at 0 V, a state the macro never holds), and reads TAP at 150 us, 11 time constants on, where a run that
+fell back would read the same ratio (the copy above read 1.216321 V from the fallback and 1.216321 V from the
+converged start). The rerun, `signoff sim signoff/neva_bias.toml div_ratio_mc --corner ss_3v0_m10` at a7c2626
+(schematic divider and comparator, which are the extracted configuration's too), gives a sigma of 0.4954 %, a mean
+of +0.30 % and -0.61 to +1.61 %: the project's 0.5 % budget holds by 0.005 points, so any change that widens the
+string's mismatch misses it. The circuit is unchanged.
+
+Inner nodes of that rerun, read from copies of the decks of samples 1 and 39 with more nodes saved: TAP moves by
+2e-4 % over the 150 us, and CMID drifts 0.1 mV from 4.63 V through its shunt. FOOT sits at 0.46 mV (the string's 1
+uA through the foot switch), PARK and MUXOFF within 0.1 uV of VSS, so the mux is closed and the foot switch on. S1
+is at 6.31 to 6.32 V and T00 at 1.245 to 1.264 V. The VREF pin reads 1.1995 V, its sink's 50 nA through the 10 kOhm
+source. EN is high in sample 1, whose TAP (1.1966 V) lies below the pin, and low in sample 39 (TAP 1.2163 V), and
+neither moves through the run.
