@@ -292,5 +292,6 @@ The design review is kept in `doc/design_review.rst`, and each design failure me
 What is not met or not built yet stands in `signoff/pending`, which CI prints on every exit: the 14 % efficiency
 stretch row, the redrawn core's goals of 13.5 % efficiency and an extracted alpha_T of at most 0.035, the 0.4 V
 well-bias bound (out of reach after three recorded attempts), the comparator's 40 ns delay line, VOUT's drop at
-power-down release, the stress run on the schematic view at ff, the drawing of the
-divider, comparator and clock generator, and the specification's second, lower output tap.
+power-down release, the stress run on the schematic view at ff, the specification's model of the per-cycle output
+recursion (the model built is the half-cycle nodal one), the drawing of the divider, comparator and clock generator,
+and the specification's second, lower output tap.

@@ -351,6 +351,7 @@ cover them.
 | well_bias_0v4 | The architecture's 0.4 V bound on p+ to n-well forward bias is out of reach after three recorded attempts. The bias is bounded at 0.65 V and the forward charge at 1 fC a half period instead. |
 | comparator_delay | The comparator's delay at ss is 41 ns rising and 60 ns falling on its block bench, above the architecture's 40 ns line. The loop's 150 ns budget holds. |
 | power_down_release_step | The foot's step still reaches VOUT at release as a drop of 0.21 V, which the pump makes up within 0.1 to 0.2 us. A slower fall of the foot is not built. |
+| model_recursion | The model_agreement row names a model of the per-cycle output recursion fed C_PMP. The model built is the half-cycle nodal model, which takes no C_PMP, and the row's figure comes from it. |
 | blocks_drawn | Only neva_core is drawn. The divider, the comparator and the clock generator are schematics with junction areas and estimated wire loads. |
 | second_output_tap | The specification's second, lower trimmed output tap is not built. |
 
