@@ -663,12 +663,12 @@ leaves it at 0 V, a state the macro never holds), and reads TAP at 150 us, 11 ti
 fell back would read the same ratio (the copy above read 1.216321 V from the fallback and 1.216321 V from the
 converged start). The rerun, `signoff sim signoff/neva_bias.toml div_ratio_mc --corner ss_3v0_m10` at a7c2626
 (schematic divider and comparator, which are the extracted configuration's too), gives a sigma of 0.4954 %, a mean
-of +0.30 % and -0.61 to +1.61 %: the project's 0.5 % budget holds by 0.005 points, so any change that widens the
-string's mismatch misses it. The circuit is unchanged.
+of +0.30 % and -0.61 to +1.61 %, and the CI run at f1a9cf6 reads the same 0.495 %. The project's 0.5 % budget holds
+by 0.005 points, so any change that widens the string's mismatch misses it. The circuit is unchanged.
 
-Inner nodes of that rerun, read from copies of the decks of samples 1 and 39 with more nodes saved: TAP moves by
-2e-4 % over the 150 us, and CMID drifts 0.1 mV from 4.63 V through its shunt. FOOT sits at 0.46 mV (the string's 1
-uA through the foot switch), PARK and MUXOFF within 0.1 uV of VSS, so the mux is closed and the foot switch on. S1
-is at 6.31 to 6.32 V and T00 at 1.245 to 1.264 V. The VREF pin reads 1.1995 V, its sink's 50 nA through the 10 kOhm
-source. EN is high in sample 1, whose TAP (1.1966 V) lies below the pin, and low in sample 39 (TAP 1.2163 V), and
-neither moves through the run.
+Inner nodes of that rerun, read from copies of the decks of samples 1 and 39 with more nodes saved, run with
+ngbehavior=hsa as signoff sets it: TAP moves by 2e-4 % over the 150 us, and CMID drifts 0.1 mV from 4.63 V through
+its shunt. FOOT sits at 0.46 mV (the string's 1 uA through the foot switch), PARK and MUXOFF within 0.1 uV of VSS,
+so the mux is closed and the foot switch on. S1 is at 6.31 to 6.32 V and T00 at 1.245 to 1.264 V. The VREF pin reads
+1.1995 V, its sink's 50 nA through the 10 kOhm source. EN is high in sample 1, whose TAP (1.1966 V) lies below the
+pin, and low in sample 39 (TAP 1.2163 V), and neither moves through the run.
