@@ -283,12 +283,12 @@ means a run of ``benches/blocks/blocks.toml`` outside CI, recorded in ``doc/bloc
      - Every target that simulates builds the layout first; the typical plot goes to ``build/typical.png``; a
        set-up step installs Verilator and the Python packages where the machine lacks them.
      - CI: ``.ci/run`` runs ``make typical`` on a clean clone of the commit.
-   * - H1
+   * - L1
      - trip_mc keeps the code on the trip centre, production trim on the regulated mean, possibly one step lower.
      - cold trip margin overstated
      - Datasheet and README say which code the figure uses.
      - Documents only.
-   * - H2
+   * - L2
      - div_ratio_mc read TAP 200 ns after a failed operating point: the capacitive ratio, sigma 0.275 % against
        0.495 % settled.
      - a budget judged on the wrong ratio

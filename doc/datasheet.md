@@ -248,9 +248,9 @@ This is the procedure of `trim/search.py` and `trim/production.py`. The trim ben
 The trip_mc bench runs the same search on each sample's trip centre, which lies below the regulated mean by each
 burst's overshoot, so production trim can keep a code one step lower than trip_mc does, and the part's trip point at
 3.0 V and -10 C then lies up to one step (0.5 %) below the trimmed_trip_error_cold figure. Every reading must be a
-finite, positive voltage, and a missing or garbled reading stops the search. The search also stops
-as soon as readings four or more codes apart already reject the part, so a good part takes four to seven readings
-and a rejected one can take as few as two. The benches still report the kept code's figure for a rejected part and print
+finite, positive voltage, and a missing or garbled reading stops the search. The search also stops as soon as
+readings four or more codes apart already reject the part, so a good part takes four to seven readings and a
+rejected one can take as few as two. The benches still report the kept code's figure for a rejected part and print
 trim_rejected = 1, so its error is judged like any other. Two rows hold the flag to 0: trim_accepted for the whole
 macro at every corner, and trim_yield for every one of the 40 mismatch samples of the trip bench at ss.
 
@@ -383,9 +383,9 @@ With the CI run's clone in `RUN` at commit `COMMIT`, the table and the plots wer
         TRANSFER_RUN=build/trim_transfer TRANSFER_COMMIT=8ab79a1 REGULATED_RUN= MODEL=1
 
 The table was last made from the CI run at f1a9cf6 (schematic run at 8ab79a1, model column with `MODEL=1`) by the
-`scripts/datasheet_table.py` step of that target alone. That run repeats every table figure of the CI run at 7afdd00 but
-divider_ratio_sigma, whose bench now reads the settled ratio. The plots and the prose were not regenerated, and name
-the run at 7afdd00.
+`scripts/datasheet_table.py` step of that target alone. That run repeats every table figure of the CI run at 7afdd00
+but divider_ratio_sigma, whose bench now reads the settled ratio. The plots and the prose were not regenerated, and
+name the run at 7afdd00.
 
 `MODEL=1` adds the model column from the same run's model bench. An empty `REGULATED_RUN` leaves the regulated
 curve out of the trim transfer plot. Give `REGULATED_RUN=build/trim_regulated REGULATED_COMMIT=...` once
